@@ -1,0 +1,134 @@
+"""Cell netlists: the device list that the schematic and layout generators share."""
+
+import json
+from pathlib import Path
+
+MOS_PINS = ("d", "g", "s", "b")
+RES_PINS = ("p", "n", "b")
+
+# model name: (pins, minimum w, minimum l)
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": (MOS_PINS, 0.42, 0.15),
+    "sky130_fd_pr__pfet_01v8": (MOS_PINS, 0.42, 0.15),
+    "sky130_fd_pr__nfet_01v8_lvt": (MOS_PINS, 0.42, 0.15),
+    "sky130_fd_pr__pfet_01v8_lvt": (MOS_PINS, 0.42, 0.35),
+    "sky130_fd_pr__res_xhigh_po_0p35": (RES_PINS, 0.35, 0.50),
+    "sky130_fd_pr__res_high_po_0p35": (RES_PINS, 0.35, 0.50),
+}
+
+ROW_KINDS = ("nmos", "pmos", "res")
+
+
+class CellNetError(ValueError):
+    pass
+
+
+def _fail(source, field, message):
+    raise CellNetError(f"{source}: {field}: {message}")
+
+
+def is_mos(device):
+    return MODELS[device["model"]][0] == MOS_PINS
+
+
+def validate(cell, source="<cell>"):
+    for key in ("cell", "ports", "devices", "rows"):
+        if key not in cell:
+            _fail(source, key, "missing")
+    if not isinstance(cell["ports"], list) or not cell["ports"]:
+        _fail(source, "ports", "must be a non-empty list of net names")
+
+    rows = {}
+    for i, row in enumerate(cell["rows"]):
+        name = row.get("name")
+        if not name:
+            _fail(source, f"rows[{i}].name", "missing")
+        if row.get("kind") not in ROW_KINDS:
+            _fail(source, f"rows[{i}].kind", f"{row.get('kind')!r} is not one of {', '.join(ROW_KINDS)}")
+        if name in rows:
+            _fail(source, f"rows[{i}].name", f"{name} repeated")
+        rows[name] = row["kind"]
+
+    names = set()
+    nets = set()
+    for i, device in enumerate(cell["devices"]):
+        where = f"devices[{i}]"
+        name = device.get("name")
+        if not name:
+            _fail(source, f"{where}.name", "missing")
+        where = f"devices[{i}] ({name})"
+        if name in names:
+            _fail(source, f"{where}.name", "repeated")
+        names.add(name)
+        model = device.get("model")
+        if model not in MODELS:
+            _fail(source, f"{where}.model", f"{model!r} is not a model this project draws")
+        pins, w_min, l_min = MODELS[model]
+        for field, least in (("w", w_min), ("l", l_min)):
+            value = device.get(field)
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                _fail(source, f"{where}.{field}", f"{value!r} is not a number")
+            if value < least - 1e-9:
+                _fail(source, f"{where}.{field}", f"{value} um is below the {model} minimum of {least} um")
+        given = device.get("pins", {})
+        if set(given) != set(pins):
+            _fail(source, f"{where}.pins", f"needs exactly {', '.join(pins)}, has {', '.join(sorted(given))}")
+        for pin, net in given.items():
+            if not isinstance(net, str) or not net:
+                _fail(source, f"{where}.pins.{pin}", f"{net!r} is not a net name")
+            nets.add(net)
+        row = device.get("row")
+        if row not in rows:
+            _fail(source, f"{where}.row", f"{row!r} is not a row of this cell")
+        kind = rows[row]
+        if model.startswith("sky130_fd_pr__nfet") and kind != "nmos":
+            _fail(source, f"{where}.row", f"an nfet cannot sit in the {kind} row {row}")
+        if model.startswith("sky130_fd_pr__pfet") and kind != "pmos":
+            _fail(source, f"{where}.row", f"a pfet cannot sit in the {kind} row {row}")
+        if model.startswith("sky130_fd_pr__res") and kind != "res":
+            _fail(source, f"{where}.row", f"a resistor cannot sit in the {kind} row {row}")
+
+    for port in cell["ports"]:
+        if port not in nets:
+            _fail(source, "ports", f"port {port} connects to no device")
+
+    for i, ring in enumerate(cell.get("rings", [])):
+        if ring.get("net") not in nets:
+            _fail(source, f"rings[{i}].net", f"{ring.get('net')!r} connects to no device")
+        for row in ring.get("rows", []):
+            if row not in rows:
+                _fail(source, f"rings[{i}].rows", f"{row!r} is not a row of this cell")
+        for net in ring.get("gates", []):
+            if net not in nets:
+                _fail(source, f"rings[{i}].gates", f"{net!r} connects to no device")
+    return cell
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CellNetError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        cell = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise CellNetError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    return validate(cell, str(path))
+
+
+def spice_line(device):
+    pins = MODELS[device["model"]][0]
+    nodes = " ".join(device["pins"][pin] for pin in pins)
+    if is_mos(device):
+        size = f"W={device['w']:g} L={device['l']:g} nf=1"
+    else:
+        size = f"W={device['w']:g} L={device['l']:g}"
+    return f"X{device['name']} {nodes} {device['model']} {size}"
+
+
+def to_spice(cell):
+    lines = [f".subckt {cell['cell']} {' '.join(cell['ports'])}"]
+    lines += [spice_line(device) for device in cell["devices"]]
+    lines.append(f".ends {cell['cell']}")
+    return "\n".join(lines) + "\n"
