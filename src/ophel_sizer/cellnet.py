@@ -123,7 +123,7 @@ def spice_line(device):
     if is_mos(device):
         size = f"W={device['w']:g} L={device['l']:g} nf=1"
     else:
-        size = f"W={device['w']:g} L={device['l']:g}"
+        size = f"L={device['l']:g}"  # the 0p35 subcircuits fix W
     return f"X{device['name']} {nodes} {device['model']} {size}"
 
 

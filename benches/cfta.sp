@@ -1,0 +1,237 @@
+* cfta: both ZC-CFTA cells at the 1 MHz code, terminals held at their operating levels
+.param vdd=1.8
+.param vdd_level={vdd}
+
+* standalone runs take the kit models and the schematic netlists; signoff replaces both
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/xschem/cfta1.spice
+.include build/xschem/cfta2.spice
+
+* SUPPLIES AND REFERENCES
+vdd1 vdd1 0 {vdd_level}
+vdd2 vdd2 0 {vdd_level}
+vvcm vcm 0 0.9 ac 0
+vvref vref 0 1.0
+iib1 vdd1 ibias1 3.5u
+iib2 vdd2 ibias2 3.5u
+
+* IS code 8, the 1 MHz setting
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 {vdd_level}
+vc4 c4 0 0
+
+* CFTA1, lossless
+xdut1 vdd1 0 ibias1 vcm vref f1 z1 xn1 xp_lp1 xp_br1 xp_ap1 c0 c1 c2 c3 c4 cfta1
+iif1 0 f1 0 ac 0
+cin1 f1 0 1e-18
+vz1 z1 0 1.0 ac 0
+vxn1 xn1 0 0.9
+vxp_lp1 xp_lp1 0 0.9
+vxp_br1 xp_br1 0 0.9
+vxp_ap1 xp_ap1 0 0.9
+
+* CFTA2, lossy
+xdut2 vdd2 0 ibias2 vcm vref f2 z2 zc_hp2 zc_br2 zc_ap2 xp2 xn2 xp_bp2 xn_ap2 c0 c1 c2 c3 c4 cfta2
+iif2 0 f2 0 ac 0
+cin2 f2 0 1e-18
+vz2 z2 0 1.0 ac 0
+vzc_hp2 zc_hp2 0 0.9
+vzc_br2 zc_br2 0 0.9
+vzc_ap2 zc_ap2 0 0.9
+vxp2 xp2 0 0.9
+vxn2 xn2 0 0.9
+vxp_bp2 xp_bp2 0 0.9
+vxn_ap2 xn_ap2 0 0.9
+
+* REPLICAS FOR SATURATION VOLTAGES
+* Each replica sees the bias of one DUT device through voltage copies, so its vdsat
+* can be read even where the extracted netlist has renumbered the devices.
+et1d t1d 0 xdut1.sa3 0 1
+et1g t1g 0 xdut1.tg3 0 1
+xrt1 t1d t1g 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+ep1d p1d 0 xdut1.da 0 1
+ep1s p1s 0 xdut1.sa3 0 1
+xrp1 p1d z1 p1s 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
+et2d t2d 0 xdut2.sa3 0 1
+et2g t2g 0 xdut2.tg3 0 1
+xrt2 t2d t2g 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+ep2d p2d 0 xdut2.da 0 1
+ep2s p2s 0 xdut2.sa3 0 1
+xrp2 p2d z2 p2s 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
+
+.control
+set num_threads=1
+set noaskquit
+
+* OPERATING POINT
+op
+let idd1_ua = -i(vdd1) * 1e6
+let idd2_ua = -i(vdd2) * 1e6
+print idd1_ua idd2_ua
+
+* CURRENT FOLLOWERS: alpha, beta, input resistance
+alter iif1 acmag = 1
+alter iif2 acmag = 1
+ac dec 20 1e3 1e7
+let alpha1_v = i(vz1)
+let alpha1_v_mag = mag(alpha1_v)
+let alpha2_v = i(vz2)
+let alpha2_v_mag = mag(alpha2_v)
+let beta2_v = i(vzc_hp2)
+let beta2_v_mag = mag(beta2_v)
+let beta2br_v = i(vzc_br2)
+let beta2br_v_mag = mag(beta2br_v)
+let beta2ap_v = i(vzc_ap2)
+let beta2ap_v_mag = mag(beta2ap_v)
+meas ac alpha1 find alpha1_v_mag at=1e4
+meas ac alpha2 find alpha2_v_mag at=1e4
+meas ac beta2 find beta2_v_mag at=1e4
+meas ac beta2_br find beta2br_v_mag at=1e4
+meas ac beta2_ap find beta2ap_v_mag at=1e4
+let alpha1_ph_v = 180 / PI * cph(alpha1_v)
+let alpha1_ph_v_mag = mag(alpha1_ph_v)
+let alpha2_ph_v = 180 / PI * cph(alpha2_v)
+let alpha2_ph_v_mag = mag(alpha2_ph_v)
+meas ac alpha1_ph_1mhz find alpha1_ph_v at=1e6
+meas ac alpha2_ph_1mhz find alpha2_ph_v at=1e6
+meas ac rin1_ohm find vm(f1) at=1e4
+meas ac rin2_ohm find vm(f2) at=1e4
+alter iif1 acmag = 0
+alter iif2 acmag = 0
+
+* TRANSCONDUCTORS: x+ current per volt at z
+alter vz1 acmag = 1
+alter vz2 acmag = 1
+ac dec 20 1e3 1e7
+let gm1_v = i(vxp_lp1)
+let gm1_v_mag = mag(gm1_v)
+let gm2_v = i(vxp2)
+let gm2_v_mag = mag(gm2_v)
+meas ac gm1_s find gm1_v_mag at=1e4
+meas ac gm2_s find gm2_v_mag at=1e4
+let gm1_us = gm1_s * 1e6
+let gm2_us = gm2_s * 1e6
+print gm1_us gm2_us
+set gm1_val = $&gm1_s
+set gm2_val = $&gm2_s
+alter vz1 acmag = 0
+alter vz2 acmag = 0
+
+* FOLLOWER LOOPS: f follows vcm with T/(1+T), so T = H/(1-H)
+alter vvcm acmag = 1
+ac dec 40 1e4 1e10
+let t1 = v(f1) / (1 - v(f1))
+let t2 = v(f2) / (1 - v(f2))
+let t1_mag = mag(t1)
+let t2_mag = mag(t2)
+let t1_ph = 180 / PI * cph(t1)
+let t2_ph = 180 / PI * cph(t2)
+meas ac t1_fc when t1_mag=1 fall=last
+meas ac t2_fc when t2_mag=1 fall=last
+meas ac t1_phc find t1_ph when t1_mag=1 fall=last
+meas ac t2_phc find t2_ph when t2_mag=1 fall=last
+let pm1_deg = 180 + t1_phc
+let pm2_deg = 180 + t2_phc
+let fc1_mhz = t1_fc / 1e6
+let fc2_mhz = t2_fc / 1e6
+print pm1_deg pm2_deg fc1_mhz fc2_mhz
+
+* maximum source capacitance at f
+alter cin1 = 0.5p
+alter cin2 = 0.5p
+ac dec 40 1e4 1e10
+let u1 = v(f1) / (1 - v(f1))
+let u2 = v(f2) / (1 - v(f2))
+let u1_mag = mag(u1)
+let u2_mag = mag(u2)
+let u1_ph = 180 / PI * cph(u1)
+let u2_ph = 180 / PI * cph(u2)
+meas ac u1_phc find u1_ph when u1_mag=1 fall=last
+meas ac u2_phc find u2_ph when u2_mag=1 fall=last
+let pm1_cmax_deg = 180 + u1_phc
+let pm2_cmax_deg = 180 + u2_phc
+print pm1_cmax_deg pm2_cmax_deg
+alter vvcm acmag = 0
+
+* HEADROOM at the 5 uA peak output, both signs
+* z is stepped by 5 uA/Gm and corrected once with the measured current, because a
+* DC sweep of this netlist needs gmin stepping at every point and is far slower.
+* Values are carried between operating points in variables, since each op is a new plot.
+let dz = 5e-6 / $gm1_val
+let zv = 1.0 + dz
+alter vz1 dc = $&zv
+set dz_val = $&dz
+op
+let dz = $dz_val * 5e-6 / abs(i(vxp_lp1))
+let zv = 1.0 + dz
+alter vz1 dc = $&zv
+op
+let out = i(vxp_lp1) * 1e6
+let tail = v(xdut1.sa3) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
+let drain = v(xdut1.da) - v(xdut1.sa3) - @m.xrp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set iout1_hi = $&out
+set tail1_hi = $&tail
+set drain1_hi = $&drain
+let dz = -5e-6 / $gm1_val
+let zv = 1.0 + dz
+alter vz1 dc = $&zv
+set dz_val = $&dz
+op
+let dz = $dz_val * 5e-6 / abs(i(vxp_lp1))
+let zv = 1.0 + dz
+alter vz1 dc = $&zv
+op
+let out = i(vxp_lp1) * 1e6
+let tail = v(xdut1.sa3) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
+let drain = v(xdut1.da) - v(xdut1.sa3) - @m.xrp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set iout1_lo = $&out
+set tail1_lo = $&tail
+set drain1_lo = $&drain
+alter vz1 dc = 1.0
+let iout1_hi_ua = $iout1_hi
+let iout1_lo_ua = $iout1_lo
+let tail1_margin_v = ($tail1_hi + $tail1_lo - abs($tail1_hi - $tail1_lo)) / 2
+let drain1_margin_v = ($drain1_hi + $drain1_lo - abs($drain1_hi - $drain1_lo)) / 2
+print iout1_hi_ua iout1_lo_ua tail1_margin_v drain1_margin_v
+
+let dz = 5e-6 / $gm2_val
+let zv = 1.0 + dz
+alter vz2 dc = $&zv
+set dz_val = $&dz
+op
+let dz = $dz_val * 5e-6 / abs(i(vxp2))
+let zv = 1.0 + dz
+alter vz2 dc = $&zv
+op
+let out = i(vxp2) * 1e6
+let tail = v(xdut2.sa3) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
+let drain = v(xdut2.da) - v(xdut2.sa3) - @m.xrp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set iout2_hi = $&out
+set tail2_hi = $&tail
+set drain2_hi = $&drain
+let dz = -5e-6 / $gm2_val
+let zv = 1.0 + dz
+alter vz2 dc = $&zv
+set dz_val = $&dz
+op
+let dz = $dz_val * 5e-6 / abs(i(vxp2))
+let zv = 1.0 + dz
+alter vz2 dc = $&zv
+op
+let out = i(vxp2) * 1e6
+let tail = v(xdut2.sa3) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
+let drain = v(xdut2.da) - v(xdut2.sa3) - @m.xrp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set iout2_lo = $&out
+set tail2_lo = $&tail
+set drain2_lo = $&drain
+alter vz2 dc = 1.0
+let iout2_hi_ua = $iout2_hi
+let iout2_lo_ua = $iout2_lo
+let tail2_margin_v = ($tail2_hi + $tail2_lo - abs($tail2_hi - $tail2_lo)) / 2
+let drain2_margin_v = ($drain2_hi + $drain2_lo - abs($drain2_hi - $drain2_lo)) / 2
+print iout2_hi_ua iout2_lo_ua tail2_margin_v drain2_margin_v
+
+.endc
+.end

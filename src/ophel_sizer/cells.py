@@ -1,0 +1,300 @@
+"""Device lists of the ZC-CFTA cells, built from the sizing record."""
+
+import json
+import sys
+from pathlib import Path
+
+from ophel_sizer import cellnet
+
+PREFIX = "sky130_fd_pr__"
+
+
+class RecordError(ValueError):
+    pass
+
+
+def code_port(bit):
+    return f"is_code[{bit}]"
+
+
+class Builder:
+    def __init__(self, name, source):
+        self.name = name
+        self.source = source
+        self.devices = []
+        self.rows = []
+
+    def row(self, name, kind):
+        self.rows.append({"name": name, "kind": kind})
+        return name
+
+    def mos(self, name, size, d, g, s, row, body=None, dummy=False):
+        model = PREFIX + size["model"]
+        if body is None:
+            body = "vdd" if "pfet" in model else "vss"
+        device = {"name": name, "model": model, "w": size["w"], "l": size["l"],
+                  "pins": {"d": d, "g": g, "s": s, "b": body}, "row": row}
+        if dummy:
+            device["dummy"] = True
+        self.devices.append(device)
+
+    def res(self, name, size, p, n, row):
+        self.devices.append({"name": name, "model": PREFIX + size["model"], "w": 0.35, "l": size["l"],
+                             "pins": {"p": p, "n": n, "b": "vss"}, "row": row})
+
+
+def field(record, path, source):
+    value = record
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise RecordError(f"{source}: {path}: missing")
+        value = value[key]
+    return value
+
+
+def whole(value, path, source):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise RecordError(f"{source}: {path}: {value!r} is not a whole number of units")
+    return value
+
+
+# BIAS
+
+def bias(b, record, source):
+    unit_n = field(record, "bias.unit_n", source)
+    unit_p = field(record, "bias.unit_p", source)
+    ibias_units = field(record, "bias.ibias_ua", source) / unit_n["current_ua"]
+    if abs(ibias_units - round(ibias_units)) > 1e-6:
+        raise RecordError(f"{source}: bias.ibias_ua: not a whole number of NMOS bias units")
+    n_row, p_row = "ncf", "pcf"
+
+    for i in range(int(round(ibias_units))):
+        b.mos(f"MNB{i}", unit_n, "ibias", "ibias", "vss", n_row)
+    b.mos("MNP", unit_n, "pc", "ibias", "vss", n_row)
+    b.mos("MNPC", field(record, "follower.sink_cascode", source), "pbias", "vcn", "pc", n_row)
+    b.mos("MPB", unit_p, "pbias", "pbias", "vdd", p_row)
+
+    # cascode gates from long diodes at one bias unit
+    b.mos("MPVN", unit_p, "vcn", "pbias", "vdd", p_row)
+    b.mos("MNVN", field(record, "bias.cascode_bias_n", source), "vcn", "vcn", "vss", n_row)
+    b.mos("MNVP", unit_n, "vcp", "ibias", "vss", n_row)
+    b.mos("MPVP", field(record, "bias.cascode_bias_p", source), "vcp", "vcp", "vdd", p_row)
+
+
+# CURRENT FOLLOWER
+
+def follower(b, record, source, zc_outputs):
+    f = field(record, "follower", source)
+    unit_n = field(record, "bias.unit_n", source)
+    unit_p = field(record, "bias.unit_p", source)
+    n_row, p_row, m_row, pm_row = "ncf", "pcf", "nmirror", "pmirror"
+
+    # error amplifier
+    amp = f["amp"]
+    b.mos("MAP1", amp["pair"], "ad", "f", "at", n_row)
+    b.mos("MAP2", amp["pair"], "g", "vcm", "at", n_row)
+    for i in range(whole(amp["tail_units"], "follower.amp.tail_units", source)):
+        b.mos(f"MAT{i}", unit_n, "at", "ibias", "vss", n_row)
+    b.mos("MAL1", amp["load"], "ad", "ad", "vdd", p_row)
+    b.mos("MAL2", amp["load"], "g", "ad", "vdd", p_row)
+
+    # compensation
+    comp = f["compensation"]
+    b.res("RZ", comp["rz"], "g", "gc", "res")
+    for i in range(comp["cc"]["count"]):
+        b.mos(f"MCC{i}", comp["cc"], "vss", "gc", "vss", n_row)
+    b.mos("MCF", comp["cf"], "vss", "f", "vss", n_row)
+
+    # input device and IB source
+    b.mos("MIN", f["input"], "fi", "g", "vss", n_row)
+    b.mos("MINC", f["input_cascode"], "f", "vcn", "fi", n_row)
+    ib_units = whole(f["ib_units"], "follower.ib_units", source)
+    for i in range(ib_units):
+        b.mos(f"MIB{i}", unit_p, f"ib{i}", "pbias", "vdd", p_row)
+        b.mos(f"MIBC{i}", unit_p, "f", "vcp", f"ib{i}", p_row)
+
+    # feeders, pmos diodes and copies
+    outputs = ["z"] + list(zc_outputs)
+    per_diode = f["copies_per_diode"]
+    diodes = [outputs[i:i + per_diode] for i in range(0, len(outputs), per_diode)]
+    for k, copies in enumerate(diodes):
+        b.mos(f"MFD{k}", f["input"], f"fd{k}", "g", "vss", n_row)
+        b.mos(f"MFDC{k}", f["input_cascode"], f"dn{k}", "vcn", f"fd{k}", n_row)
+        b.mos(f"MPD{k}", f["mirror_p"], f"pd{k}", f"dn{k}", "vdd", pm_row)
+        b.mos(f"MPDC{k}", f["mirror_p_cascode"], f"dn{k}", "vcp", f"pd{k}", pm_row)
+        for out in copies:
+            b.mos(f"MPO_{out}", f["mirror_p"], f"po_{out}", f"dn{k}", "vdd", pm_row)
+            b.mos(f"MPOC_{out}", f["mirror_p_cascode"], out, "vcp", f"po_{out}", pm_row)
+            for i in range(ib_units):
+                b.mos(f"MSN_{out}_{i}", unit_n, f"sn_{out}", "ibias", "vss", m_row)
+            b.mos(f"MSNC_{out}", f["sink_cascode"], out, "vcn", f"sn_{out}", m_row)
+
+
+# TRANSCONDUCTOR
+
+def transconductor(b, record, source, outputs):
+    t = field(record, "transconductor", source)
+    unit_n = field(record, "bias.unit_n", source)
+    logic = field(record, "logic", source)
+    pair, deg = t["pair"], t["degeneration"]
+    fingers = pair["fingers_per_side"]
+    if fingers != 2:
+        raise RecordError(f"{source}: transconductor.pair.fingers_per_side: ABBA units need 2, not {fingers}")
+    per_row = t["units_per_pair_row"]
+
+    # pair rows, ABBA units, a dummy at each end
+    units = [(k, u) for k, size in enumerate(t["groups"]) for u in range(size)]
+    pair_rows = [units[i:i + per_row] for i in range(0, len(units), per_row)]
+    for r, row_units in enumerate(pair_rows):
+        row = f"pair{r}"
+        b.mos(f"MDL{r}", pair, "vss", "vss", "vss", row, dummy=True)
+        for k, u in row_units:
+            tag = f"{k}_{u}"
+            b.mos(f"MA1_{tag}", pair, "da", "z", f"sa{k}", row)
+            b.mos(f"MB1_{tag}", pair, "db", "vref", f"sb{k}", row)
+            b.mos(f"MB2_{tag}", pair, "db", "vref", f"sb{k}", row)
+            b.mos(f"MA2_{tag}", pair, "da", "z", f"sa{k}", row)
+        b.mos(f"MDR{r}", pair, "vss", "vss", "vss", row, dummy=True)
+
+    # degeneration and tails, one of each per unit and side
+    tail = unit_n
+    tail_rows = [units[i:i + 16] for i in range(0, len(units), 16)]
+    for r, row_units in enumerate(tail_rows):
+        row = f"tail{r}"
+        b.mos(f"MTDL{r}", tail, "vss", "vss", "vss", row, dummy=True)
+        for k, u in row_units:
+            tag = f"{k}_{u}"
+            b.mos(f"MTA_{tag}", tail, f"sa{k}", f"tg{k}", "vss", row)
+            b.mos(f"MTB_{tag}", tail, f"sb{k}", f"tg{k}", "vss", row)
+        b.mos(f"MTDR{r}", tail, "vss", "vss", "vss", row, dummy=True)
+    for k, u in units:
+        b.res(f"RD_{k}_{u}", deg, f"sa{k}", f"sb{k}", "res")
+
+    # tail gate switches
+    for k in range(len(t["groups"])):
+        bit = code_port(k)
+        b.mos(f"MSW{k}", logic["park_n"], f"tg{k}", bit, "ibias", "nlogic")
+        b.mos(f"MSD{k}", logic["n"], f"tg{k}", f"bn{k}", "vss", "nlogic")
+        b.mos(f"MIVN{k}", logic["n"], f"bn{k}", bit, "vss", "nlogic")
+        b.mos(f"MIVP{k}", logic["p"], f"bn{k}", bit, "vdd", "pcf")
+
+    # code 0 parks z at vref
+    bits = [code_port(k) for k in range(len(t["groups"]))]
+    chain = ["vdd"] + [f"nor{i}" for i in range(len(bits) - 1)] + ["zero"]
+    for i, bit in enumerate(reversed(bits)):
+        b.mos(f"MNRP{i}", logic["p"], chain[i + 1], bit, chain[i], "pcf")
+    for i, bit in enumerate(bits):
+        b.mos(f"MNRN{i}", logic["n"], "zero", bit, "vss", "nlogic")
+    b.mos("MZIN", logic["n"], "zero_b", "zero", "vss", "nlogic")
+    b.mos("MZIP", logic["p"], "zero_b", "zero", "vdd", "pcf")
+    b.mos("MPKN", logic["park_n"], "z", "zero", "vref", "nlogic")
+    b.mos("MPKP", logic["park_p"], "z", "zero_b", "vref", "pcf")
+
+    # pmos loads, wide-swing cascoded
+    for side in ("a", "b"):
+        b.mos(f"MLD_{side}", t["load_p"], f"lc_{side}", f"d{side}", "vdd", "pmirror")
+        b.mos(f"MLDC_{side}", t["load_p_cascode"], f"d{side}", "vcp", f"lc_{side}", "pmirror")
+
+    # outputs: a pmos copy of one side, an nmos copy of the other
+    sources = {"a": [], "b": []}
+    sinks = {"a": [], "b": []}
+    for name, sign in outputs:
+        own, other = ("a", "b") if sign == "+" else ("b", "a")
+        sources[own].append(name)
+        sinks[other].append(name)
+    for side in ("a", "b"):
+        for out in sources[side]:
+            b.mos(f"MCP_{out}", t["load_p"], f"cp_{out}", f"d{side}", "vdd", "pmirror")
+            b.mos(f"MCPC_{out}", t["load_p_cascode"], out, "vcp", f"cp_{out}", "pmirror")
+
+        # each nmos diode drives two sinks at most, fed by its own pmos copy
+        groups = [sinks[side][i:i + 2] for i in range(0, len(sinks[side]), 2)]
+        for j, group in enumerate(groups):
+            node = f"nd{side}{j}"
+            b.mos(f"MCP_{node}", t["load_p"], f"cp_{node}", f"d{side}", "vdd", "pmirror")
+            b.mos(f"MCPC_{node}", t["load_p_cascode"], node, "vcp", f"cp_{node}", "pmirror")
+            b.mos(f"MND_{node}", t["mirror_n"], f"nc_{node}", node, "vss", "nmirror")
+            b.mos(f"MNDC_{node}", t["mirror_n_cascode"], node, "vcn", f"nc_{node}", "nmirror")
+            for out in group:
+                b.mos(f"MNC_{out}", t["mirror_n"], f"nk_{out}", node, "vss", "nmirror")
+                b.mos(f"MNCC_{out}", t["mirror_n_cascode"], out, "vcn", f"nk_{out}", "nmirror")
+    return len(pair_rows), len(tail_rows)
+
+
+def build(record, name, source="<record>"):
+    cells = field(record, "cells", source)
+    if name not in cells:
+        raise RecordError(f"{source}: cells.{name}: missing")
+    spec = cells[name]
+    zc = field(record, f"cells.{name}.zc", source)
+    outputs = field(record, f"cells.{name}.outputs", source)
+    groups = field(record, "transconductor.groups", source)
+    for i, (out, sign) in enumerate(outputs):
+        if sign not in "+-" or len(sign) != 1:
+            raise RecordError(f"{source}: cells.{name}.outputs[{i}]: sign {sign!r} is not + or -")
+
+    b = Builder(name, source)
+    transconductor_rows = (len(range(0, sum(groups), field(record, "transconductor.units_per_pair_row", source))),
+                           len(range(0, sum(groups), 16)))
+
+    # FLOORPLAN, bottom to top
+    for r in range(transconductor_rows[1]):
+        b.row(f"tail{r}", "nmos")
+    b.row("res", "res")
+    for r in range(transconductor_rows[0]):
+        b.row(f"pair{r}", "nmos")
+    b.row("nlogic", "nmos")
+    b.row("nmirror", "nmos")
+    b.row("ncf", "nmos")
+    b.row("pmirror", "pmos")
+    b.row("pcf", "pmos")
+
+    bias(b, record, source)
+    follower(b, record, source, zc)
+    transconductor(b, record, source, outputs)
+
+    ports = (["vdd", "vss", "ibias", "vcm", "vref", "f", "z"] + list(zc) + [out for out, _ in outputs]
+             + [code_port(k) for k in range(len(groups))])
+    cell = {
+        "cell": name,
+        "note": f"generated by ophel_sizer.cells from the sizing record; {spec.get('about', 'first cut')}",
+        "ports": ports,
+        "devices": b.devices,
+        "rows": b.rows,
+        "rings": [{"name": "pair_ring", "net": "vss",
+                   "rows": [f"pair{r}" for r in range(transconductor_rows[0])],
+                   "gates": ["z", "vref"]}],
+    }
+    return cellnet.validate(cell, f"{source} ({name})")
+
+
+def load_record(path):
+    path = Path(path)
+    try:
+        return json.loads(path.read_text()), str(path)
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python -m ophel_sizer.cells RECORD CELL OUT.json", file=sys.stderr)
+        return 2
+    try:
+        record, source = load_record(argv[0])
+        cell = build(record, argv[1], source)
+    except (RecordError, cellnet.CellNetError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = Path(argv[2])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(cell, indent=1) + "\n")
+    print(f"{out}: {len(cell['devices'])} devices, {len(cell['rows'])} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
