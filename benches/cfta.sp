@@ -25,6 +25,7 @@ vc4 c4 0 0
 * CFTA1, lossless
 xdut1 vdd1 0 ibias1 vcm vref f1 z1 xn1 xp_lp1 xp_br1 xp_ap1 c0 c1 c2 c3 c4 cfta1
 iif1 0 f1 0 ac 0
+istep1 0 f1 0 pulse(0 1u 50n 1n 1n 1 2)
 cin1 f1 0 1e-18
 vz1 z1 0 1.0 ac 0
 vxn1 xn1 0 0.9
@@ -35,6 +36,7 @@ vxp_ap1 xp_ap1 0 0.9
 * CFTA2, lossy
 xdut2 vdd2 0 ibias2 vcm vref f2 z2 zc_hp2 zc_br2 zc_ap2 xp2 xn2 xp_bp2 xn_ap2 c0 c1 c2 c3 c4 cfta2
 iif2 0 f2 0 ac 0
+istep2 0 f2 0 pulse(0 1u 50n 1n 1n 1 2)
 cin2 f2 0 1e-18
 vz2 z2 0 1.0 ac 0
 vzc_hp2 zc_hp2 0 0.9
@@ -154,6 +156,26 @@ let pm1_cmax_deg = 180 + u1_phc
 let pm2_cmax_deg = 180 + u2_phc
 print pm1_cmax_deg pm2_cmax_deg
 alter vvcm acmag = 0
+
+* CURRENT STEP of 1 uA into f, with the maximum source capacitance and without
+tran 0.5n 600n
+meas tran zs1_end avg i(vz1) from=500n to=600n
+meas tran zs2_end avg i(vz2) from=500n to=600n
+meas tran zs1_pk max i(vz1) from=50n to=600n
+meas tran zs2_pk max i(vz2) from=50n to=600n
+let step1_cmax_overshoot_pct = 100 * (zs1_pk - zs1_end) / zs1_end
+let step2_cmax_overshoot_pct = 100 * (zs2_pk - zs2_end) / zs2_end
+print step1_cmax_overshoot_pct step2_cmax_overshoot_pct
+alter cin1 = 1e-18
+alter cin2 = 1e-18
+tran 0.5n 600n
+meas tran zt1_end avg i(vz1) from=500n to=600n
+meas tran zt2_end avg i(vz2) from=500n to=600n
+meas tran zt1_pk max i(vz1) from=50n to=600n
+meas tran zt2_pk max i(vz2) from=50n to=600n
+let step1_overshoot_pct = 100 * (zt1_pk - zt1_end) / zt1_end
+let step2_overshoot_pct = 100 * (zt2_pk - zt2_end) / zt2_end
+print step1_overshoot_pct step2_overshoot_pct
 
 * HEADROOM at the 5 uA peak output, both signs
 * z is stepped by 5 uA/Gm and corrected once with the measured current, because a

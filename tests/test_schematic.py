@@ -181,9 +181,15 @@ def test_unknown_model_fails(tmp_path):
         schematic.kit_symbol("sky130_fd_pr__nfet_g5v0d10v5")
 
 
-def test_bus_style_net_fails():
+def test_bit_of_a_bus_is_a_net():
     cell = toy()
     cell["devices"][1]["pins"]["d"] = "da[0]"
+    assert "lab=da[0]" in schematic.generate(cell, "record.json")
+
+
+def test_bus_range_net_fails():
+    cell = toy()
+    cell["devices"][1]["pins"]["d"] = "da[3:0]"
     with pytest.raises(SchematicError, match=r"record\.json: devices\[1\] \(M1A\)\.pins\.d"):
         schematic.generate(cell, "record.json")
 

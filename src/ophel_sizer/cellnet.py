@@ -132,3 +132,59 @@ def to_spice(cell):
     lines += [spice_line(device) for device in cell["devices"]]
     lines.append(f".ends {cell['cell']}")
     return "\n".join(lines) + "\n"
+
+
+# MODEL BINS
+
+def _bin_deck(sizes, library):
+    lines = ["* model bins", f".lib {library} tt", "vd d 0 0.9"]
+    for i, (model, w, l) in enumerate(sizes):
+        if MODELS[model][0] == MOS_PINS:
+            lines.append(f"x{i} d d 0 0 {model} W={w:g} L={l:g} nf=1")
+        else:
+            lines.append(f"x{i} d 0 0 {model} L={l:g}")
+    lines += [".control", "set num_threads=1", "op", "echo bins done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _bins_run(sizes, library, spinit, folder):
+    import subprocess
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spinit.read_text())
+    (folder / "bins.sp").write_text(_bin_deck(sizes, library))
+    try:
+        run = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise CellNetError("ngspice is not on PATH, so the model bins cannot be checked") from None
+    text = run.stdout + run.stderr
+    return run.returncode == 0 and "bins done" in text and "rror" not in text
+
+
+def check_bins(cell, source="<cell>", pdk_root=None, folder=None):
+    """Every distinct device size must load a model; a failing size is named by bisection."""
+    import os
+    import tempfile
+
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
+    library, spinit = combined / "sky130.lib.spice", combined / "spinit"
+    for path in (library, spinit):
+        if not path.exists():
+            raise CellNetError(f"{source}: the kit file {path} is missing, so the model bins cannot be checked")
+    owners = {}
+    for i, device in enumerate(cell["devices"]):
+        owners.setdefault((device["model"], device["w"], device["l"]), i)
+    sizes = sorted(owners)
+    with tempfile.TemporaryDirectory(dir=folder) as scratch:
+        scratch = Path(scratch)
+        if _bins_run(sizes, library, spinit, scratch):
+            return len(sizes)
+        while len(sizes) > 1:
+            half = sizes[:len(sizes) // 2]
+            sizes = half if not _bins_run(half, library, spinit, scratch) else sizes[len(sizes) // 2:]
+    model, w, l = sizes[0]
+    i = owners[sizes[0]]
+    raise CellNetError(f"{source}: devices[{i}] ({cell['devices'][i]['name']}).w/l: no {model} model bin "
+                       f"takes W={w:g} um, L={l:g} um")

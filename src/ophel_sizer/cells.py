@@ -286,6 +286,7 @@ def main(argv=None):
     try:
         record, source = load_record(argv[0])
         cell = build(record, argv[1], source)
+        cellnet.check_bins(cell, f"{source} ({argv[1]})")
     except (RecordError, cellnet.CellNetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

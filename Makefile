@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RECORD := specs/cfta_first_cut.json
+CELLS := cfta1 cfta2
+
+export PDK_ROOT
+
+.PHONY: all cells test pytest signoff clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: cells
+
+cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice)
+
+# PYTHON ENVIRONMENT
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+# CELL NETLISTS FROM THE SIZING RECORD
+build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.cells $(RECORD) $* $@
+
+# SCHEMATICS, typed out and netlisted for LVS
+xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py
+	$(PYTHON) -m ophel_sizer.schematic $< xschem/$*.sch --lvs build/xschem
+
+# LAYOUT
+build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/place_route.tcl
+	mkdir -p build/gds
+	CELL=$* NETLIST=$< OUT=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell.tcl </dev/null
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/biquad.toml
+
+clean:
+	rm -rf build/netlist build/xschem build/gds build/signoff

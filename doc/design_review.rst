@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 33 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The pair at gm/ID 5 with its gates at 0.9 V leaves no tail headroom (the tail node falls to -0.23 V at ss, -40 C).
+     - serious
+     - Pair of nfet_01v8_lvt at L = 2 um and gm/ID near 13, gates at ``vref`` (1.0 V), one tail per side and unit with the degeneration resistor between the two sources, so no DC current flows in it.
+     - ``cfta`` bench, ``tail*_margin_v`` and ``drain*_margin_v`` at 5 uA peak output on the extracted cells at tt, ss and ff; one run at ss, 1.62 V, -40 C in doc/cfta.md. The tool's headroom check comes with the sizing tool.
+   * - 2
+     - A regulated common-gate follower cannot be biased at f = 0.9 V.
+     - serious
+     - Amplifier-regulated NMOS input mirror: f at the cascoded input drain, IB from cascoded PMOS sources, an NMOS-lvt error amplifier drives the shared gate. A second PMOS mirror makes the follower non-inverting, so z and zc give +If.
+     - ``cfta`` bench: ``alpha*``, ``beta2*`` and ``rin*_ohm`` at three corners, the loop phase margin from the vcm-to-f response, and a 1 uA step into f.
+   * - 3
+     - Excess phase of the mirror poles raises Q.
+     - serious
+     - Mirror L of 0.5 um, every current ratio made of repeated unit devices. The follower diodes and the NMOS diodes drive three gates at most. The pair loads drive the diode and three or four copies (five unit gates in ``cfta1``), because a second mirror level would add more phase than the extra gate load. The follower's own phase at 1 MHz is recorded as ``alpha*_ph_1mhz``.
+     - ``q_1mhz`` after the biquad is laid out; the Q prediction test with the sizing tool.
+   * - 4
+     - Input noise is about 3.4 times the budget.
+     - serious
+     - Degenerated transconductor units (factor near 1.5 at the 1 MHz code) in the first cut. The noise budget per device comes with the sizing tool.
+     - ``dynamic_range`` row and the noise prediction test, both pending.
+   * - 5
+     - Dumped outputs load the pair reference.
+     - serious
+     - ``vref`` feeds only pair gates and the code-0 park switch, ``vcm`` only the follower amplifiers. The dump driver belongs to the mux.
+     - ``pin_lp_thd`` and ``select_off`` with the channel, pending.
+   * - 6
+     - The top of the tuning range has no margin, and code 0 is undefined.
+     - moderate
+     - 31 units in groups of 1, 2, 4, 8 and 16 switched by ``is_code[4:0]``. Code 0 turns every tail off and parks z at ``vref`` through a transmission gate.
+     - ``tuning_high`` at ss and the code 0 to 1 step in the ``startup`` bench, both pending.
+   * - 7
+     - The tables have no body-bias axis.
+     - moderate
+     - VSB axis from 0 to 0.9 V in the tables.
+     - Tables test at VSB = 0.2 V, with the sizing tool.
+   * - 8
+     - Swapped select bits cannot be caught as planned.
+     - moderate
+     - Two named fault entries against ``select_bp`` and ``select_hp``, select figures relative to the expected peak.
+     - ``signoff/channel.toml``, pending.
+   * - 9
+     - The ESD clamps sit on the pin side of the series resistor, so a 2 kV HBM strike (about 1.3 A) flows in the small diodes instead of the pad's primary device.
+     - serious
+     - The mux path is ordered pin, series resistor, clamp node, transmission gates (doc/outmux.md). The resistor is sized from the primary clamp voltage and the diodes' current rating.
+     - A pulse transient with the channel; open in ``signoff/pending`` as ``channel:spec:esd_clamp_current``.
+   * - 10
+     - The start-up bench measures ``vcm``, which a divider holds at 0.9 V while the bias is dead.
+     - serious
+     - The start-up figures are the unit tail current and IB after the ramp, each against its operating-point value, for slow and fast ramps and a supply dip, at every corner and at ss cold.
+     - Own rows ``startup_tail`` and ``startup_ib`` in ``signoff/biquad.toml``, pending until the bias block and its bench exist.
+   * - 11
+     - The crossings are closed with the shortest bench only, which cannot see triode tails or mirrors at ss, 1.62 V, -40 C.
+     - moderate
+     - At each crossing the biquad runs ``tune``, ``ac``, ``thd`` and ``startup``, and the channel ``pin_thd`` and ``select``, against the locked limits (doc/verification.md).
+     - ``study:crossings``, pending. The cells' own ss-cold run is in doc/cfta.md.
+   * - 12
+     - The follower loop ignores the source capacitance at ``in``. With two high-impedance nodes a loop tuned for an ideal source rings with a real one.
+     - serious
+     - The maximum source capacitance at ``in`` is 0.5 pF. An RC zero at the amplifier output (Rz with a 2 pF MOS capacitor) and a fixed 0.1 pF at f keep the loop stable from 0 to 0.5 pF. A larger source must be buffered before ``in``.
+     - Own rows ``follower1_pm``, ``follower1_pm_cmax``, ``follower2_pm`` and ``follower2_pm_cmax`` (at least 45 degrees at every corner on the extracted cells) and the step overshoot figures of the ``cfta`` bench.

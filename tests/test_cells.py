@@ -1,0 +1,174 @@
+import copy
+import json
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from ophel_sizer import cellnet, cells
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "specs" / "cfta_first_cut.json"
+
+
+def record():
+    return json.loads(RECORD.read_text())
+
+
+def gate_count(cell, net):
+    return sum(1 for d in cell["devices"] if cellnet.is_mos(d) and d["pins"]["g"] == net and not d.get("dummy"))
+
+
+def diode_nets(cell):
+    return sorted({d["pins"]["g"] for d in cell["devices"]
+                   if cellnet.is_mos(d) and d["pins"]["g"] == d["pins"]["d"] and not d.get("dummy")})
+
+
+# PORTS AND STRUCTURE
+
+def test_cfta1_ports():
+    cell = cells.build(record(), "cfta1")
+    assert cell["ports"] == ["vdd", "vss", "ibias", "vcm", "vref", "f", "z", "xn", "xp_lp", "xp_br", "xp_ap",
+                             "is_code[0]", "is_code[1]", "is_code[2]", "is_code[3]", "is_code[4]"]
+
+
+def test_cfta2_ports():
+    cell = cells.build(record(), "cfta2")
+    assert cell["ports"][7:14] == ["zc_hp", "zc_br", "zc_ap", "xp", "xn", "xp_bp", "xn_ap"]
+
+
+@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
+def test_units_and_groups(name):
+    cell = cells.build(record(), name)
+    pair = [d for d in cell["devices"] if d["name"].startswith(("MA1_", "MA2_", "MB1_", "MB2_"))]
+    assert len(pair) == 4 * 31
+    sources = Counter(d["pins"]["s"] for d in pair)
+    for k, size in enumerate([1, 2, 4, 8, 16]):
+        assert sources[f"sa{k}"] == 2 * size and sources[f"sb{k}"] == 2 * size
+    tails = Counter(d["pins"]["g"] for d in cell["devices"] if d["name"].startswith(("MTA_", "MTB_")))
+    assert tails == {f"tg{k}": 2 * size for k, size in enumerate([1, 2, 4, 8, 16])}
+
+
+@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
+def test_each_output_has_one_source_and_one_sink(name):
+    cell = cells.build(record(), name)
+    outputs = [out for out, _ in record()["cells"][name]["outputs"]] + record()["cells"][name]["zc"] + ["z"]
+    for out in outputs:
+        drains = [d for d in cell["devices"] if cellnet.is_mos(d) and d["pins"]["d"] == out]
+        kinds = sorted("p" if "pfet" in d["model"] else "n" for d in drains)
+        assert kinds == ["n", "p"] or (out == "z" and kinds == ["n", "n", "p", "p"]), (out, kinds)
+
+
+@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
+def test_diode_fanout(name):
+    cell = cells.build(record(), name)
+    for net in diode_nets(cell):
+        count = gate_count(cell, net)
+        if net in ("da", "db"):
+            # pair loads: the diode and up to four copies, as the design review table records
+            assert count <= 5, (net, count)
+        elif net.startswith(("dn", "nd")):
+            assert count <= 3, (net, count)
+
+
+def test_follower_gates_on_the_amplifier_output():
+    cell = cells.build(record(), "cfta2")
+    assert gate_count(cell, "g") == 3
+
+
+# BAD RECORDS
+
+def test_missing_field_names_it():
+    broken = record()
+    del broken["transconductor"]["pair"]
+    with pytest.raises((cells.RecordError, KeyError), match="pair"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_missing_section_names_it():
+    broken = record()
+    del broken["bias"]
+    with pytest.raises(cells.RecordError, match=r"rec\.json: bias\.unit_n: missing"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_unknown_cell():
+    with pytest.raises(cells.RecordError, match=r"cells\.cfta9: missing"):
+        cells.build(record(), "cfta9", "rec.json")
+
+
+def test_bad_sign():
+    broken = record()
+    broken["cells"]["cfta1"]["outputs"][0][1] = "*"
+    with pytest.raises(cells.RecordError, match=r"outputs\[0\]: sign"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_fractional_units():
+    broken = record()
+    broken["follower"]["ib_units"] = 2.5
+    with pytest.raises(cells.RecordError, match=r"follower\.ib_units"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_bias_not_whole_units():
+    broken = record()
+    broken["bias"]["ibias_ua"] = 3.6
+    with pytest.raises(cells.RecordError, match=r"bias\.ibias_ua"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_size_below_the_model_minimum_names_the_device():
+    broken = record()
+    broken["transconductor"]["pair"]["l"] = 0.1
+    with pytest.raises(cellnet.CellNetError, match=r"\(MDL0\)\.l: 0\.1 um is below the sky130_fd_pr__nfet_01v8_lvt minimum"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_garbled_record(tmp_path):
+    path = tmp_path / "rec.json"
+    path.write_text('{"bias": ')
+    with pytest.raises(cells.RecordError, match="not JSON"):
+        cells.load_record(path)
+
+
+def test_missing_record(tmp_path):
+    with pytest.raises(cells.RecordError, match="cannot read"):
+        cells.load_record(tmp_path / "none.json")
+
+
+def test_command_fails_on_bad_record(tmp_path, capsys):
+    path = tmp_path / "rec.json"
+    broken = record()
+    del broken["levels"]
+    del broken["logic"]
+    path.write_text(json.dumps(broken))
+    assert cells.main([str(path), "cfta1", str(tmp_path / "out.json")]) == 1
+    assert "logic" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+
+
+# MODEL BINS
+
+def small_cell(model="sky130_fd_pr__nfet_01v8", w=1.0, l=0.5):
+    return cellnet.validate({
+        "cell": "bins", "ports": ["a"], "rows": [{"name": "n", "kind": "nmos"}],
+        "devices": [{"name": "M1", "model": "sky130_fd_pr__nfet_01v8", "w": 1.0, "l": 1.0,
+                     "pins": {"d": "a", "g": "a", "s": "vss", "b": "vss"}, "row": "n"},
+                    {"name": "M2", "model": model, "w": w, "l": l,
+                     "pins": {"d": "a", "g": "a", "s": "vss", "b": "vss"}, "row": "n"}]})
+
+
+def test_bins_pass(tmp_path):
+    assert cellnet.check_bins(small_cell(), folder=tmp_path) == 2
+
+
+def test_size_without_a_bin_is_named(tmp_path):
+    cell = small_cell(w=2000.0, l=0.5)
+    with pytest.raises(cellnet.CellNetError, match=r"devices\[1\] \(M2\)\.w/l: no sky130_fd_pr__nfet_01v8 model bin"):
+        cellnet.check_bins(cell, folder=tmp_path)
+
+
+def test_bins_without_the_kit(tmp_path):
+    with pytest.raises(cellnet.CellNetError, match="is missing"):
+        cellnet.check_bins(small_cell(), pdk_root=tmp_path / "nokit", folder=tmp_path)
