@@ -172,3 +172,14 @@ def test_size_without_a_bin_is_named(tmp_path):
 def test_bins_without_the_kit(tmp_path):
     with pytest.raises(cellnet.CellNetError, match="is missing"):
         cellnet.check_bins(small_cell(), pdk_root=tmp_path / "nokit", folder=tmp_path)
+
+
+# COMMITTED SCHEMATICS
+
+@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
+def test_committed_schematic_is_the_generated_one(name):
+    from ophel_sizer import schematic
+
+    cell = cells.build(record(), name, str(RECORD))
+    committed = (ROOT / "xschem" / f"{name}.sch").read_text()
+    assert schematic.generate(cell, str(RECORD)) == committed, f"xschem/{name}.sch differs from the record: run make"
