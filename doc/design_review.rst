@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second.
 
 .. list-table::
    :header-rows: 1
