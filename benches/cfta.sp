@@ -1,5 +1,5 @@
 * cfta: both ZC-CFTA cells at the 1 MHz code, terminals held at their operating levels
-.param vdd=1.8
+* signoff gives .param vdd for each corner; a copy here would override it
 .param vdd_level={vdd}
 
 * standalone runs take the kit models and the schematic netlists; signoff replaces both

@@ -81,7 +81,14 @@ def test_follower_gates_on_the_amplifier_output():
 def test_missing_field_names_it():
     broken = record()
     del broken["transconductor"]["pair"]
-    with pytest.raises((cells.RecordError, KeyError), match="pair"):
+    with pytest.raises(cells.RecordError, match=r"rec\.json: transconductor\.pair: missing"):
+        cells.build(broken, "cfta1", "rec.json")
+
+
+def test_missing_follower_field_names_it():
+    broken = record()
+    del broken["follower"]["amp"]["load"]
+    with pytest.raises(cells.RecordError, match=r"rec\.json: follower\.amp\.load: missing"):
         cells.build(broken, "cfta1", "rec.json")
 
 

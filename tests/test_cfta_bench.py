@@ -26,7 +26,9 @@ def netlists():
 def circuit():
     """The bench up to its control block, with absolute include paths."""
     text = BENCH.read_text()
-    head = text[:text.index(".control")]
+    assert not re.search(r"^\.param vdd\s*=", text, re.M), "the bench must take vdd from signoff"
+    title, _, rest = text.partition("\n")
+    head = title + "\n.param vdd=1.8\n" + rest[:rest.index(".control")]
     for path in netlists():
         head = head.replace(f".include build/xschem/{path.name}", f".include {path}")
     return head

@@ -84,67 +84,82 @@ def bias(b, record, source):
 # CURRENT FOLLOWER
 
 def follower(b, record, source, zc_outputs):
-    f = field(record, "follower", source)
+    def f_(path):
+        return field(record, f"follower.{path}", source)
+
     unit_n = field(record, "bias.unit_n", source)
     unit_p = field(record, "bias.unit_p", source)
     n_row, p_row, m_row, pm_row = "ncf", "pcf", "nmirror", "pmirror"
 
     # error amplifier
-    amp = f["amp"]
-    b.mos("MAP1", amp["pair"], "ad", "f", "at", n_row)
-    b.mos("MAP2", amp["pair"], "g", "vcm", "at", n_row)
-    for i in range(whole(amp["tail_units"], "follower.amp.tail_units", source)):
+    b.mos("MAP1", f_("amp.pair"), "ad", "f", "at", n_row)
+    b.mos("MAP2", f_("amp.pair"), "g", "vcm", "at", n_row)
+    for i in range(whole(f_("amp.tail_units"), "follower.amp.tail_units", source)):
         b.mos(f"MAT{i}", unit_n, "at", "ibias", "vss", n_row)
-    b.mos("MAL1", amp["load"], "ad", "ad", "vdd", p_row)
-    b.mos("MAL2", amp["load"], "g", "ad", "vdd", p_row)
+    b.mos("MAL1", f_("amp.load"), "ad", "ad", "vdd", p_row)
+    b.mos("MAL2", f_("amp.load"), "g", "ad", "vdd", p_row)
 
     # compensation
-    comp = f["compensation"]
-    b.res("RZ", comp["rz"], "g", "gc", "res")
-    for i in range(comp["cc"]["count"]):
-        b.mos(f"MCC{i}", comp["cc"], "vss", "gc", "vss", n_row)
-    b.mos("MCF", comp["cf"], "vss", "f", "vss", n_row)
+    b.res("RZ", f_("compensation.rz"), "g", "gc", "res")
+    for i in range(whole(f_("compensation.cc.count"), "follower.compensation.cc.count", source)):
+        b.mos(f"MCC{i}", f_("compensation.cc"), "vss", "gc", "vss", n_row)
+    b.mos("MCF", f_("compensation.cf"), "vss", "f", "vss", n_row)
 
     # input device and IB source
-    b.mos("MIN", f["input"], "fi", "g", "vss", n_row)
-    b.mos("MINC", f["input_cascode"], "f", "vcn", "fi", n_row)
-    ib_units = whole(f["ib_units"], "follower.ib_units", source)
+    b.mos("MIN", f_("input"), "fi", "g", "vss", n_row)
+    b.mos("MINC", f_("input_cascode"), "f", "vcn", "fi", n_row)
+    ib_units = whole(f_("ib_units"), "follower.ib_units", source)
     for i in range(ib_units):
         b.mos(f"MIB{i}", unit_p, f"ib{i}", "pbias", "vdd", p_row)
         b.mos(f"MIBC{i}", unit_p, "f", "vcp", f"ib{i}", p_row)
 
     # feeders, pmos diodes and copies
     outputs = ["z"] + list(zc_outputs)
-    per_diode = f["copies_per_diode"]
+    per_diode = whole(f_("copies_per_diode"), "follower.copies_per_diode", source)
     diodes = [outputs[i:i + per_diode] for i in range(0, len(outputs), per_diode)]
     for k, copies in enumerate(diodes):
-        b.mos(f"MFD{k}", f["input"], f"fd{k}", "g", "vss", n_row)
-        b.mos(f"MFDC{k}", f["input_cascode"], f"dn{k}", "vcn", f"fd{k}", n_row)
-        b.mos(f"MPD{k}", f["mirror_p"], f"pd{k}", f"dn{k}", "vdd", pm_row)
-        b.mos(f"MPDC{k}", f["mirror_p_cascode"], f"dn{k}", "vcp", f"pd{k}", pm_row)
+        b.mos(f"MFD{k}", f_("input"), f"fd{k}", "g", "vss", n_row)
+        b.mos(f"MFDC{k}", f_("input_cascode"), f"dn{k}", "vcn", f"fd{k}", n_row)
+        b.mos(f"MPD{k}", f_("mirror_p"), f"pd{k}", f"dn{k}", "vdd", pm_row)
+        b.mos(f"MPDC{k}", f_("mirror_p_cascode"), f"dn{k}", "vcp", f"pd{k}", pm_row)
         for out in copies:
-            b.mos(f"MPO_{out}", f["mirror_p"], f"po_{out}", f"dn{k}", "vdd", pm_row)
-            b.mos(f"MPOC_{out}", f["mirror_p_cascode"], out, "vcp", f"po_{out}", pm_row)
+            b.mos(f"MPO_{out}", f_("mirror_p"), f"po_{out}", f"dn{k}", "vdd", pm_row)
+            b.mos(f"MPOC_{out}", f_("mirror_p_cascode"), out, "vcp", f"po_{out}", pm_row)
             for i in range(ib_units):
                 b.mos(f"MSN_{out}_{i}", unit_n, f"sn_{out}", "ibias", "vss", m_row)
-            b.mos(f"MSNC_{out}", f["sink_cascode"], out, "vcn", f"sn_{out}", m_row)
+            b.mos(f"MSNC_{out}", f_("sink_cascode"), out, "vcn", f"sn_{out}", m_row)
 
 
 # TRANSCONDUCTOR
 
+def unit_rows(record, source):
+    """Units of the transconductor as (group, index), cut into pair rows and tail rows."""
+    groups = field(record, "transconductor.groups", source)
+    units = [(k, u) for k, size in enumerate(groups)
+             for u in range(whole(size, f"transconductor.groups[{k}]", source))]
+    per_pair = whole(field(record, "transconductor.units_per_pair_row", source),
+                     "transconductor.units_per_pair_row", source)
+    per_tail = whole(field(record, "transconductor.units_per_tail_row", source),
+                     "transconductor.units_per_tail_row", source)
+    return ([units[i:i + per_pair] for i in range(0, len(units), per_pair)],
+            [units[i:i + per_tail] for i in range(0, len(units), per_tail)])
+
+
 def transconductor(b, record, source, outputs):
-    t = field(record, "transconductor", source)
+    def t_(path):
+        return field(record, f"transconductor.{path}", source)
+
     unit_n = field(record, "bias.unit_n", source)
-    logic = field(record, "logic", source)
-    pair, deg = t["pair"], t["degeneration"]
-    fingers = pair["fingers_per_side"]
+    logic = {kind: field(record, f"logic.{kind}", source) for kind in ("n", "p", "park_n", "park_p")}
+    pair, deg = t_("pair"), t_("degeneration")
+    fingers = t_("pair.fingers_per_side")
     if fingers != 2:
         raise RecordError(f"{source}: transconductor.pair.fingers_per_side: ABBA units need 2, not {fingers}")
-    per_row = t["units_per_pair_row"]
+    groups = t_("groups")
+    pair_rows, tail_rows = unit_rows(record, source)
+    units = [unit for row_units in pair_rows for unit in row_units]
 
     # pair rows, ABBA units, a dummy at each end
-    units = [(k, u) for k, size in enumerate(t["groups"]) for u in range(size)]
-    pair_rows = [units[i:i + per_row] for i in range(0, len(units), per_row)]
     for r, row_units in enumerate(pair_rows):
         row = f"pair{r}"
         b.mos(f"MDL{r}", pair, "vss", "vss", "vss", row, dummy=True)
@@ -158,7 +173,6 @@ def transconductor(b, record, source, outputs):
 
     # degeneration and tails, one of each per unit and side
     tail = unit_n
-    tail_rows = [units[i:i + 16] for i in range(0, len(units), 16)]
     for r, row_units in enumerate(tail_rows):
         row = f"tail{r}"
         b.mos(f"MTDL{r}", tail, "vss", "vss", "vss", row, dummy=True)
@@ -171,7 +185,7 @@ def transconductor(b, record, source, outputs):
         b.res(f"RD_{k}_{u}", deg, f"sa{k}", f"sb{k}", "res")
 
     # tail gate switches
-    for k in range(len(t["groups"])):
+    for k in range(len(groups)):
         bit = code_port(k)
         b.mos(f"MSW{k}", logic["park_n"], f"tg{k}", bit, "ibias", "nlogic")
         b.mos(f"MSD{k}", logic["n"], f"tg{k}", f"bn{k}", "vss", "nlogic")
@@ -179,7 +193,7 @@ def transconductor(b, record, source, outputs):
         b.mos(f"MIVP{k}", logic["p"], f"bn{k}", bit, "vdd", "pcf")
 
     # code 0 parks z at vref
-    bits = [code_port(k) for k in range(len(t["groups"]))]
+    bits = [code_port(k) for k in range(len(groups))]
     chain = ["vdd"] + [f"nor{i}" for i in range(len(bits) - 1)] + ["zero"]
     for i, bit in enumerate(reversed(bits)):
         b.mos(f"MNRP{i}", logic["p"], chain[i + 1], bit, chain[i], "pcf")
@@ -192,8 +206,8 @@ def transconductor(b, record, source, outputs):
 
     # pmos loads, wide-swing cascoded
     for side in ("a", "b"):
-        b.mos(f"MLD_{side}", t["load_p"], f"lc_{side}", f"d{side}", "vdd", "pmirror")
-        b.mos(f"MLDC_{side}", t["load_p_cascode"], f"d{side}", "vcp", f"lc_{side}", "pmirror")
+        b.mos(f"MLD_{side}", t_("load_p"), f"lc_{side}", f"d{side}", "vdd", "pmirror")
+        b.mos(f"MLDC_{side}", t_("load_p_cascode"), f"d{side}", "vcp", f"lc_{side}", "pmirror")
 
     # outputs: a pmos copy of one side, an nmos copy of the other
     sources = {"a": [], "b": []}
@@ -204,21 +218,20 @@ def transconductor(b, record, source, outputs):
         sinks[other].append(name)
     for side in ("a", "b"):
         for out in sources[side]:
-            b.mos(f"MCP_{out}", t["load_p"], f"cp_{out}", f"d{side}", "vdd", "pmirror")
-            b.mos(f"MCPC_{out}", t["load_p_cascode"], out, "vcp", f"cp_{out}", "pmirror")
+            b.mos(f"MCP_{out}", t_("load_p"), f"cp_{out}", f"d{side}", "vdd", "pmirror")
+            b.mos(f"MCPC_{out}", t_("load_p_cascode"), out, "vcp", f"cp_{out}", "pmirror")
 
         # each nmos diode drives two sinks at most, fed by its own pmos copy
         groups = [sinks[side][i:i + 2] for i in range(0, len(sinks[side]), 2)]
         for j, group in enumerate(groups):
             node = f"nd{side}{j}"
-            b.mos(f"MCP_{node}", t["load_p"], f"cp_{node}", f"d{side}", "vdd", "pmirror")
-            b.mos(f"MCPC_{node}", t["load_p_cascode"], node, "vcp", f"cp_{node}", "pmirror")
-            b.mos(f"MND_{node}", t["mirror_n"], f"nc_{node}", node, "vss", "nmirror")
-            b.mos(f"MNDC_{node}", t["mirror_n_cascode"], node, "vcn", f"nc_{node}", "nmirror")
+            b.mos(f"MCP_{node}", t_("load_p"), f"cp_{node}", f"d{side}", "vdd", "pmirror")
+            b.mos(f"MCPC_{node}", t_("load_p_cascode"), node, "vcp", f"cp_{node}", "pmirror")
+            b.mos(f"MND_{node}", t_("mirror_n"), f"nc_{node}", node, "vss", "nmirror")
+            b.mos(f"MNDC_{node}", t_("mirror_n_cascode"), node, "vcn", f"nc_{node}", "nmirror")
             for out in group:
-                b.mos(f"MNC_{out}", t["mirror_n"], f"nk_{out}", node, "vss", "nmirror")
-                b.mos(f"MNCC_{out}", t["mirror_n_cascode"], out, "vcn", f"nk_{out}", "nmirror")
-    return len(pair_rows), len(tail_rows)
+                b.mos(f"MNC_{out}", t_("mirror_n"), f"nk_{out}", node, "vss", "nmirror")
+                b.mos(f"MNCC_{out}", t_("mirror_n_cascode"), out, "vcn", f"nk_{out}", "nmirror")
 
 
 def build(record, name, source="<record>"):
@@ -234,14 +247,13 @@ def build(record, name, source="<record>"):
             raise RecordError(f"{source}: cells.{name}.outputs[{i}]: sign {sign!r} is not + or -")
 
     b = Builder(name, source)
-    transconductor_rows = (len(range(0, sum(groups), field(record, "transconductor.units_per_pair_row", source))),
-                           len(range(0, sum(groups), 16)))
+    pair_rows, tail_rows = unit_rows(record, source)
 
     # FLOORPLAN, bottom to top
-    for r in range(transconductor_rows[1]):
+    for r in range(len(tail_rows)):
         b.row(f"tail{r}", "nmos")
     b.row("res", "res")
-    for r in range(transconductor_rows[0]):
+    for r in range(len(pair_rows)):
         b.row(f"pair{r}", "nmos")
     b.row("nlogic", "nmos")
     b.row("nmirror", "nmos")
@@ -262,7 +274,7 @@ def build(record, name, source="<record>"):
         "devices": b.devices,
         "rows": b.rows,
         "rings": [{"name": "pair_ring", "net": "vss",
-                   "rows": [f"pair{r}" for r in range(transconductor_rows[0])],
+                   "rows": [f"pair{r}" for r in range(len(pair_rows))],
                    "gates": ["z", "vref"]}],
     }
     return cellnet.validate(cell, f"{source} ({name})")
