@@ -29,7 +29,7 @@ The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the
 
 The `cfta` bench (`benches/cfta.sp`) holds z at 1.0 V, the outputs at 0.9 V and the code at 8 (the 1 MHz setting). Alpha and beta are the f to z and f to zc current gains at 10 kHz, Gm is z to the first x+ output, and the margins are the tail drain voltage and the pair drain-source voltage over their saturation voltages, at 5 uA peak output of either sign. The phase margin comes from the vcm-to-f response H as T = H/(1 - H).
 
-The three corners come from `signoff run signoff/biquad.toml` on the extracted cells at commit 59439bd. The ss-cold column comes from `signoff sim signoff/biquad.toml cfta --corner ss --at temp=-40` on the same commit (ss models, 1.62 V, high R and C, -40 C).
+The three corners come from `signoff run signoff/biquad.toml` on the extracted cells at commit 59439bd. The ss-cold column comes from `signoff sim signoff/biquad.toml cfta --corner ss --at temp=-40` on the same commit (ss models, 1.62 V, high R and C, -40 C). Both runs were repeated at commit bceecb7, where the bench takes its supply from signoff alone, and gave the same figures.
 
 | Figure | tt | ss (85 C) | ff (-40 C) | ss, -40 C | Unit |
 |---|---|---|---|---|---|
