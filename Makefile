@@ -8,11 +8,11 @@ CELLS := cfta1 cfta2
 
 export PDK_ROOT
 
-.PHONY: all cells test pytest signoff clean
+.PHONY: all cells tables tables-slice tables-doc test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells
+all: cells tables
 
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice)
 
@@ -35,14 +35,29 @@ build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/
 	mkdir -p build/gds
 	CELL=$* NETLIST=$< OUT=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell.tcl </dev/null
 
+# DEVICE TABLES
+# One ngspice process for each corner of the locked limits, all corners at once.
+# build.json is written last, so it stands for the whole set.
+tables: build/tables/build.json
+
+build/tables/build.json: src/ophel_sizer/tables.py src/ophel_sizer/spice.py signoff/biquad.limits.toml $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.cli tables
+
+# The unit-test slice and the tables note are committed, so they are rewritten only on request.
+tables-slice: tables
+	$(PYTHON) -m ophel_sizer.cli tables-slice
+
+tables-doc: tables
+	$(PYTHON) -m ophel_sizer.cli tables-doc
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: cells
+pytest: cells tables
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
 	signoff run signoff/biquad.toml
 
 clean:
-	rm -rf build/netlist build/xschem build/gds build/signoff
+	rm -rf build/netlist build/xschem build/gds build/signoff build/tables

@@ -1,0 +1,82 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ophel_sizer import lookup, spice, tables
+
+SLICE = tables.ROOT / "tests" / "cases" / "tables" / "tt.npz"
+SLICE_DEVICES = tables.DEVICES
+SLICE_LENGTHS = (0.5, 1.0, 2.0)
+SLICE_VDS = (0.4, 0.6)
+SLICE_VSB = (0.15, 0.35)
+
+
+def command_tables(args):
+    names = args.corner or list(tables.corners())
+    tables.build_all(names, args.folder)
+
+
+def command_slice(args):
+    table = tables.load(args.source)
+    path = tables.cut(table, args.out, SLICE_DEVICES, SLICE_LENGTHS, SLICE_VDS, SLICE_VSB)
+    print(f"wrote {path}")
+
+
+def command_look_up(args):
+    value = lookup.look_up(args.device, args.corner, args.quantity, l=args.l, vds=args.vds, vsb=args.vsb,
+                           gm_id=args.gm_id, vgs=args.vgs, folder=args.folder)
+    print(f"{args.quantity} = {value:.6g}")
+
+
+def command_tables_doc(args):
+    from ophel_sizer import tabledoc
+    for path in tabledoc.write(args.folder, args.doc):
+        print(f"wrote {path}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ophel-sizer")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("tables", help="build the device tables, one ngspice process a corner")
+    build.add_argument("--corner", action="append", help="one corner (repeat for more); default: every corner")
+    build.add_argument("--folder", type=Path, default=tables.FOLDER)
+    build.set_defaults(run=command_tables)
+
+    cut = commands.add_parser("tables-slice", help="cut the unit-test slice from a built table")
+    cut.add_argument("--source", type=Path, default=tables.FOLDER / "tt.npz")
+    cut.add_argument("--out", type=Path, default=SLICE)
+    cut.set_defaults(run=command_slice)
+
+    query = commands.add_parser("look-up", help="one quantity at gm/ID or VGS")
+    query.add_argument("device")
+    query.add_argument("corner")
+    query.add_argument("quantity", choices=list(lookup.QUANTITIES))
+    query.add_argument("--l", type=float, required=True)
+    query.add_argument("--vds", type=float, required=True)
+    query.add_argument("--vsb", type=float, default=0.0)
+    bias = query.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--gm-id", type=float)
+    bias.add_argument("--vgs", type=float)
+    query.add_argument("--folder", type=Path, default=tables.FOLDER)
+    query.set_defaults(run=command_look_up)
+
+    doc = commands.add_parser("tables-doc", help="plots and doc/tables.md from the built tables")
+    doc.add_argument("--folder", type=Path, default=tables.FOLDER)
+    doc.add_argument("--doc", type=Path, default=tables.ROOT / "doc")
+    doc.set_defaults(run=command_tables_doc)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except (tables.TableError, lookup.LookUpError, spice.SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+"""Look-ups in the device tables in the manner of the gm/ID method."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+
+from ophel_sizer import tables
+
+BOLTZMANN = 1.380649e-23
+
+# quantity: what it is
+QUANTITIES = {
+    "vgs": "gate-source voltage (V), magnitude for PMOS",
+    "id_w": "drain current per um of width (A/um)",
+    "gm_w": "transconductance per um of width (S/um)",
+    "gds_w": "output conductance per um of width (S/um)",
+    "cgg_w": "gate capacitance per um of width, overlaps included (F/um)",
+    "gm_id": "gm/ID (1/V)",
+    "gm_gds": "intrinsic gain gm/gds",
+    "ft": "transit frequency gm / (2 pi Cgg) (Hz)",
+    "vdsat": "saturation voltage (V)",
+    "vth": "threshold voltage (V)",
+    "sth_w": "drain thermal noise current density per um of width (A^2/Hz/um)",
+    "sfl10k_w": "drain flicker noise current density at 10 kHz per um of width (A^2/Hz/um)",
+    "sfl100k_w": "drain flicker noise current density at 100 kHz per um of width (A^2/Hz/um)",
+    "gamma": "drain thermal noise over 4kT gm",
+}
+
+
+class LookUpError(ValueError):
+    pass
+
+
+_cache = {}
+
+
+def table(corner, folder=None):
+    """The table of one corner, loaded once for each version of its file."""
+    tables.corner(corner)
+    path = Path(folder or tables.FOLDER) / f"{corner}.npz"
+    if not path.is_file():
+        raise LookUpError(f"{path}: no such table; run make tables")
+    key = (str(path.resolve()), path.stat().st_mtime_ns)
+    if key not in _cache:
+        _cache[key] = tables.load(path)
+    return _cache[key]
+
+
+def check_range(name, value, axis, unit, where):
+    lo, hi = float(axis[0]), float(axis[-1])
+    if not lo - 1e-9 <= value <= hi + 1e-9:
+        raise LookUpError(f"{where}: {name} = {value:g} {unit} is outside the table ({lo:g} to {hi:g} {unit})")
+
+
+def curves(table_, device, l, vds, vsb):
+    """Every stored quantity against VGS at one L, VDS and VSB.
+
+    Positive quantities are interpolated as logarithms over log L, VSB and VDS, so that
+    a current that falls exponentially below threshold or as 1/L is carried exactly.
+    """
+    where = f"{device} at {table_.corner}"
+    if device not in table_.values:
+        raise LookUpError(f"{where}: no such device in {table_.path.name} ({', '.join(table_.values)})")
+    lengths = table_.lengths[device]
+    check_range("l", l, lengths, "um", where)
+    check_range("vsb", vsb, table_.vsb, "V", where)
+    check_range("vds", vds, table_.vds, "V", where)
+    point = np.array([math.log(l), vsb, vds])
+    point = np.clip(point, [math.log(lengths[0]), table_.vsb[0], table_.vds[0]],
+                    [math.log(lengths[-1]), table_.vsb[-1], table_.vds[-1]])
+    axes = (np.log(lengths), table_.vsb, table_.vds)
+    result = {}
+    for q, array in table_.values[device].items():
+        positive = bool(np.all(array > 0))
+        grid = RegularGridInterpolator(axes, np.log(array) if positive else array)
+        curve = grid(point)[0]
+        result[q] = (curve, positive)
+    return result
+
+
+def strong_branch(vgs, gm_id):
+    """The falling branch of gm/ID against VGS, from its greatest value upward in VGS."""
+    vgs, gm_id = np.asarray(vgs, dtype=float), np.asarray(gm_id, dtype=float)
+    peak = int(np.argmax(gm_id))
+    v, g = vgs[peak:], gm_id[peak:]
+    falling = np.flatnonzero(np.diff(g) >= 0)
+    if len(falling):
+        v, g = v[:falling[0] + 1], g[:falling[0] + 1]
+    return v, g
+
+
+def solve_vgs(vgs, gm_id, target, where):
+    v, g = strong_branch(vgs, gm_id)
+    if len(v) < 2:
+        raise LookUpError(f"{where}: gm/ID does not fall with VGS anywhere in the table")
+    if not g[-1] <= target <= g[0]:
+        raise LookUpError(f"{where}: gm_id = {target:g} /V is outside what the device reaches here "
+                           f"({g[-1]:.3g} to {g[0]:.3g} /V)")
+    return float(PchipInterpolator(g[::-1], v[::-1])(target))
+
+
+def look_up(device, corner, quantity, *, l, vds, vsb=0.0, gm_id=None, vgs=None, folder=None):
+    """One quantity of one device at L (um), VDS and VSB (V), and either gm/ID or VGS.
+
+    PMOS voltages are magnitudes: vgs is VSG, vds is VSD and vsb is VBS.
+    Example: look_up("nfet_01v8", "tt", "id_w", gm_id=10, l=1.0, vds=0.5, vsb=0.2)
+    """
+    if quantity not in QUANTITIES:
+        raise LookUpError(f"no quantity {quantity!r}; known: {', '.join(QUANTITIES)}")
+    if (gm_id is None) == (vgs is None):
+        raise LookUpError("give exactly one of gm_id and vgs")
+    table_ = table(corner, folder)
+    where = f"{device} at {corner}, l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V"
+    c = curves(table_, device, l, vds, vsb)
+
+    def at(q, v):
+        curve, positive = c[q]
+        value = float(PchipInterpolator(table_.vgs, curve)(v))
+        return math.exp(value) if positive else value
+
+    if gm_id is not None:
+        gm_curve = np.exp(c["gm"][0]) if c["gm"][1] else c["gm"][0]
+        id_curve = np.exp(c["id"][0]) if c["id"][1] else c["id"][0]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(id_curve > 0, gm_curve / id_curve, 0.0)
+        vgs = solve_vgs(table_.vgs, ratio, gm_id, where)
+    else:
+        check_range("vgs", vgs, table_.vgs, "V", where)
+
+    width = table_.meta["width_um"]
+    kelvin = table_.meta["temp_c"] + 273.15
+    if quantity == "vgs":
+        return vgs
+    if quantity in ("vdsat", "vth"):
+        return at(quantity, vgs)
+    if quantity in ("id_w", "gm_w", "gds_w", "cgg_w", "sth_w", "sfl10k_w", "sfl100k_w"):
+        return at(quantity[:-2], vgs) / width
+    gm = at("gm", vgs)
+    if quantity == "gm_id":
+        return gm / at("id", vgs)
+    if quantity == "gm_gds":
+        return gm / at("gds", vgs)
+    if quantity == "ft":
+        return gm / (2 * math.pi * at("cgg", vgs))
+    return at("sth", vgs) / (4 * BOLTZMANN * kelvin * gm)
