@@ -1,12 +1,11 @@
 import json
 import math
-import zipfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ophel_sizer import lookup, spice, tables
+from ophel_sizer import cli, crosscheck, lookup, spice, tabledoc, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "tests" / "cases" / "tables"
@@ -20,65 +19,21 @@ def built_folder():
 
 
 # SECOND SIMULATION
-# One operating point, one AC run for the gate capacitance and one noise run for each
-# device, each with its own drain sensor, at the bias the look-up gives for gm/ID = 10.
 
-def direct_deck(kit, points, width):
-    lines = ["* direct operating points", kit.lib_line("tt"), ".temp 27"]
-    for k, (device, vgs) in enumerate(points):
-        sign = -1 if device.startswith("pfet") else 1
-        lines += [f"vg{k} g{k} 0 {sign * vgs:.6f} ac 1",
-                  f"vd{k} d{k} 0 {sign * POINT['vds']:g}",
-                  f"vb{k} b{k} 0 {-sign * POINT['vsb']:g}",
-                  f"xm{k} d{k} g{k} 0 b{k} sky130_fd_pr__{device} W={width:g} L={POINT['l']:g} nf=1",
-                  f"h{k} o{k} 0 vd{k} 1"]
-    lines += [".control", "set num_threads=1", "op"]
-    for k, (device, _) in enumerate(points):
-        for q in ("id", "gm", "vdsat"):
-            lines.append(f"let {q}{k} = abs(@m.xm{k}.msky130_fd_pr__{device}[{q}])")
-            lines.append(f"print {q}{k}")
-    lines.append("ac lin 1 1e6 1e6")
-    for k, _ in enumerate(points):
-        lines += [f"let cgg{k} = abs(imag(i(vg{k}))) / (2 * pi * 1e6)", f"print cgg{k}"]
-    for k, _ in enumerate(points):
-        lines += [f"noise v(o{k}) vg{k} lin 2 1e4 1e5",
-                  "setplot noise1",
-                  f"let n10k{k} = onoise_spectrum[0] ^ 2", f"let n100k{k} = onoise_spectrum[1] ^ 2",
-                  f"print n10k{k} n100k{k}",
-                  "destroy all"]
-    lines += [f"echo {spice.DONE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-@pytest.fixture(scope="module", params=["slice", "built"])
+@pytest.fixture(scope="module", params=[("slice", "tt"), ("built", "tt"), ("built", "ff")],
+                ids=["slice-tt", "built-tt", "built-ff"])
 def compared(request, tmp_path_factory):
-    folder = SLICE if request.param == "slice" else built_folder()
-    table = lookup.table("tt", folder)
-    looked = {}
-    for device in tables.DEVICES:
-        looked[device] = {q: lookup.look_up(device, "tt", q, gm_id=10, folder=folder, **POINT)
-                          for q in lookup.QUANTITIES}
-    width = table.meta["width_um"]
-    points = [(device, looked[device]["vgs"]) for device in tables.DEVICES]
-    names = [f"{q}{k}" for k in range(len(points)) for q in ("id", "gm", "vdsat", "cgg", "n10k", "n100k")]
-    result = spice.run(direct_deck(spice.find_kit(), points, width), tmp_path_factory.mktemp("direct"),
-                       values=names)
-    return looked, result.values, width
+    source, corner = request.param
+    folder = SLICE if source == "slice" else built_folder()
+    return crosscheck.compare(folder, tmp_path_factory.mktemp("direct"), corner=corner, gm_id=10, **POINT)
 
 
-@pytest.mark.parametrize("k, device", list(enumerate(tables.DEVICES)))
-def test_point_against_direct_run(compared, k, device):
-    looked, direct, width = compared
-    table = looked[device]
-    assert table["id_w"] * width == pytest.approx(direct[f"id{k}"], rel=0.03)
-    assert table["gm_w"] * width == pytest.approx(direct[f"gm{k}"], rel=0.03)
-    assert direct[f"gm{k}"] / direct[f"id{k}"] == pytest.approx(10, rel=0.03)
-    assert table["vdsat"] == pytest.approx(direct[f"vdsat{k}"], rel=0.03)
-    assert table["cgg_w"] * width == pytest.approx(direct[f"cgg{k}"], rel=0.03)
-    # The direct run sees the whole device noise, so the small series-resistance terms are in it too.
-    thermal = table["sth_w"] * width
-    assert thermal + table["sfl10k_w"] * width == pytest.approx(direct[f"n10k{k}"], rel=0.05)
-    assert thermal + table["sfl100k_w"] * width == pytest.approx(direct[f"n100k{k}"], rel=0.05)
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("figure, tolerance", [("id", 0.03), ("gm", 0.03), ("gm_id", 0.03), ("vdsat", 0.03),
+                                               ("cgg", 0.03), ("ft", 0.03), ("n10k", 0.05), ("n100k", 0.05)])
+def test_point_against_direct_run(compared, device, figure, tolerance):
+    table, direct = compared[device][figure]
+    assert table == pytest.approx(direct, rel=tolerance)
 
 
 def test_ft_is_gm_over_two_pi_cgg_at_a_grid_point():
@@ -242,8 +197,7 @@ def test_gm_id_limits():
     table = lookup.table("tt", SLICE)
     c = lookup.curves(table, "nfet_01v8", POINT["l"], POINT["vds"], POINT["vsb"])
     ratio = np.exp(c["gm"][0] - c["id"][0])
-    _, branch = lookup.strong_branch(table.vgs, ratio)
-    top, bottom = float(branch[0]), float(branch[-1])
+    top, bottom = float(ratio.max()), float(ratio.min())
     assert lookup.look_up("nfet_01v8", "tt", "gm_id", gm_id=top * 0.999, folder=SLICE, **POINT) == \
         pytest.approx(top * 0.999, rel=1e-3)
     for target in (top * 1.001, bottom * 0.999):
@@ -251,17 +205,22 @@ def test_gm_id_limits():
             lookup.look_up("nfet_01v8", "tt", "vgs", gm_id=target, folder=SLICE, **POINT)
 
 
-def test_strong_branch_starts_at_the_greatest_value_in_either_order():
-    vgs = [0.0, 0.1, 0.2, 0.3]
-    v, g = lookup.strong_branch(vgs, [10.0, 25.0, 20.0, 15.0])
-    assert list(v) == [0.1, 0.2, 0.3] and list(g) == [25.0, 20.0, 15.0]
-    v, g = lookup.strong_branch(vgs, [25.0, 10.0, 20.0, 15.0])
-    assert list(v) == [0.0, 0.1] and list(g) == [25.0, 10.0]
+@pytest.mark.parametrize("curve", [[20.0, 10.0, 20.0, 10.0], [10.0, 20.0, 10.0, 20.0]])
+def test_the_crossing_nearest_strong_inversion_is_taken_in_either_order(curve):
+    vgs = lookup.solve_vgs([0.0, 0.1, 0.2, 0.3], curve, 15.0, "two crossings")
+    assert 0.2 < vgs < 0.3
 
 
-def test_a_flat_curve_has_no_branch():
-    with pytest.raises(lookup.LookUpError, match="does not fall with VGS"):
-        lookup.solve_vgs(np.array([0.0, 0.1, 0.2]), np.array([5.0, 5.0, 5.0]), 5.0, "flat")
+def test_a_flat_curve_gives_its_greatest_vgs():
+    assert lookup.solve_vgs([0.0, 0.1, 0.2], [5.0, 5.0, 5.0], 5.0, "flat") == 0.2
+
+
+def test_hump_of_pfet_at_ff_is_passed():
+    # pfet_01v8 at ff rises by about 0.6 /V near VSG 1 V; a target above the rise lies in weak inversion.
+    vgs = [0.9, 0.95, 1.0, 1.05, 1.1, 1.15]
+    curve = [26.0, 22.0, 20.8, 21.4, 18.0, 13.0]
+    assert lookup.solve_vgs(vgs, curve, 21.0, "hump") > 1.05
+    assert lookup.solve_vgs(vgs, curve, 24.0, "hump") < 0.95
 
 
 def test_vgs_and_gm_id_lookups_agree():
@@ -274,3 +233,49 @@ def test_body_bias_raises_the_gate_voltage():
     low = lookup.look_up("nfet_01v8", "tt", "vgs", gm_id=12, folder=SLICE, l=1.0, vds=0.5, vsb=0.15)
     high = lookup.look_up("nfet_01v8", "tt", "vgs", gm_id=12, folder=SLICE, l=1.0, vds=0.5, vsb=0.35)
     assert 0.01 < high - low < 0.1
+
+
+# WIDTH STUDY AND NOTE
+
+def test_width_study_at_the_table_width_gives_the_table(tmp_path):
+    study = crosscheck.width_study(SLICE, tmp_path, (5.0, 0.42), vds=0.6, vsb=0.15, devices=("nfet_01v8_lvt",))
+    (same, ratio_same, shift_same), (narrow, ratio_narrow, _) = study["nfet_01v8_lvt"]
+    assert ratio_same == pytest.approx(1.0, abs=0.01)
+    assert abs(shift_same) < 0.002
+    assert abs(ratio_narrow - 1.0) > 0.05
+
+
+def test_note_needs_the_build_record(tmp_path):
+    with pytest.raises(tabledoc.DocError, match="build.json is missing"):
+        tabledoc.write(tmp_path, tmp_path / "doc")
+
+
+@pytest.mark.parametrize("commit, message", [("0000000", "different commits"),
+                                             (None, "uncommitted changes")])
+def test_note_refuses_tables_of_another_or_unclean_commit(tmp_path, commit, message):
+    table = tables.load(SLICE / "tt.npz")
+    if commit is None:
+        meta = dict(table.meta, commit=table.meta["commit"] + "+changes")
+        rewrite(SLICE / "tt.npz", tmp_path / "tt.npz", lambda a: a.update({"meta": np.array(json.dumps(meta))}))
+        commit = meta["commit"]
+    else:
+        (tmp_path / "tt.npz").write_bytes((SLICE / "tt.npz").read_bytes())
+    (tmp_path / "build.json").write_text(json.dumps({"corners": ["tt"], "commit": commit}))
+    with pytest.raises(tabledoc.DocError, match=message):
+        tabledoc.write(tmp_path, tmp_path / "doc")
+
+
+# COMMAND LINE
+
+def test_command_line_look_up(capsys):
+    assert cli.main(["look-up", "nfet_01v8", "tt", "id_w", "--gm-id", "10", "--l", "1", "--vds", "0.5",
+                     "--vsb", "0.2", "--folder", str(SLICE)]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "id_w"
+    assert float(value) == pytest.approx(lookup.look_up("nfet_01v8", "tt", "id_w", gm_id=10, folder=SLICE, **POINT))
+
+
+def test_command_line_reports_a_range_error(capsys):
+    assert cli.main(["look-up", "nfet_01v8", "tt", "id_w", "--gm-id", "10", "--l", "9", "--vds", "0.5",
+                     "--folder", str(SLICE)]) == 1
+    assert "error: nfet_01v8 at tt: l = 9 um is outside the table" in capsys.readouterr().err

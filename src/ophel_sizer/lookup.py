@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.optimize import brentq
 
 from ophel_sizer import tables
 
@@ -80,25 +81,24 @@ def curves(table_, device, l, vds, vsb):
     return result
 
 
-def strong_branch(vgs, gm_id):
-    """The falling branch of gm/ID against VGS, from its greatest value upward in VGS."""
-    vgs, gm_id = np.asarray(vgs, dtype=float), np.asarray(gm_id, dtype=float)
-    peak = int(np.argmax(gm_id))
-    v, g = vgs[peak:], gm_id[peak:]
-    falling = np.flatnonzero(np.diff(g) >= 0)
-    if len(falling):
-        v, g = v[:falling[0] + 1], g[:falling[0] + 1]
-    return v, g
-
-
 def solve_vgs(vgs, gm_id, target, where):
-    v, g = strong_branch(vgs, gm_id)
-    if len(v) < 2:
-        raise LookUpError(f"{where}: gm/ID does not fall with VGS anywhere in the table")
-    if not g[-1] <= target <= g[0]:
+    """The greatest VGS at which gm/ID equals the target.
+
+    gm/ID need not fall everywhere: pfet_01v8 at ff shows a small rise near 1 V. Where a
+    target is met more than once, the crossing nearest strong inversion is taken.
+    """
+    vgs, gm_id = np.asarray(vgs, dtype=float), np.asarray(gm_id, dtype=float)
+    low, high = float(np.min(gm_id)), float(np.max(gm_id))
+    if not low <= target <= high:
         raise LookUpError(f"{where}: gm_id = {target:g} /V is outside what the device reaches here "
-                           f"({g[-1]:.3g} to {g[0]:.3g} /V)")
-    return float(PchipInterpolator(g[::-1], v[::-1])(target))
+                          f"({low:.3g} to {high:.3g} /V)")
+    curve = PchipInterpolator(vgs, gm_id)
+    for k in range(len(vgs) - 2, -1, -1):
+        a, b = gm_id[k], gm_id[k + 1]
+        if min(a, b) <= target <= max(a, b):
+            if a == b:
+                return float(vgs[k + 1])
+            return float(brentq(lambda v: curve(v) - target, vgs[k], vgs[k + 1]))
 
 
 def look_up(device, corner, quantity, *, l, vds, vsb=0.0, gm_id=None, vgs=None, folder=None):

@@ -299,7 +299,7 @@ def build_all(names, folder=FOLDER, grid=Grid(), limits=LIMITS, kit=None, log=pr
         paths = [job.result() for job in jobs]
     seconds = time.monotonic() - begin
     record = {"corners": list(names), "seconds": round(seconds, 1), "cores": len(os.sched_getaffinity(0)),
-              "commit": commit()}
+              "host_cores": os.cpu_count(), "commit": commit(), "date": time.strftime("%Y-%m-%d", time.gmtime())}
     (Path(folder) / "build.json").write_text(json.dumps(record, indent=1) + "\n")
     log(f"tables: {len(names)} corners in {seconds:.0f} s")
     return paths

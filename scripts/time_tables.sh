@@ -1,0 +1,14 @@
+#!/bin/sh
+# Not a test. build/tables/build.json keeps the wall time and the core count, and
+# make tables-doc carries them into doc/tables.md.
+set -eu
+cd "$(dirname "$0")/.."
+
+# ONE CORE FOR EACH CORNER
+corners=$(python3 -c 'import tomllib; print(len(tomllib.load(open("signoff/biquad.limits.toml", "rb"))["corner"]))')
+cores=$(python3 -c "import os; print(','.join(str(c) for c in sorted(os.sched_getaffinity(0))[:$corners]))")
+
+# CLEAN BUILD
+rm -f build/tables/build.json build/tables/*.npz
+taskset -c "$cores" make tables
+cat build/tables/build.json

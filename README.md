@@ -2,14 +2,16 @@
 
 Ophel-Sizer sizes a current-mode gm-C filter channel on the SKY130 process: a tunable CFTA biquad and a five-way output mux with secondary ESD. It sizes the blocks from equations and its own gm/ID tables, writes their schematics and layouts, and proves them on the extracted layouts at tt, ss and ff.
 
-The first landing holds the two ZC-CFTA cells of the biquad (`cfta1`, lossless, and `cfta2`, lossy). They are built from a hand-chosen first-cut sizing record (`specs/cfta_first_cut.json`) that the sizing tool will replace. Design notes are in `doc/`.
+The first landing holds the two ZC-CFTA cells of the biquad (`cfta1`, lossless, and `cfta2`, lossy). They are built from a hand-chosen first-cut sizing record (`specs/cfta_first_cut.json`) that the sizing tool will replace. The sizing tool so far builds its device tables (gm/ID, intrinsic gain, ft and noise of the kit's 1.8 V devices at tt, ss and ff) and looks values up in them (`doc/tables.md`). Design notes are in `doc/`.
 
 ## Set-up on a fresh machine
 
 ```
-make        # builds the cells: cell netlists, xschem schematics and netlists, Magic layouts (GDS)
+make        # builds the cells (cell netlists, xschem schematics and netlists, Magic layouts) and the device tables
 make test   # pytest, then signoff run signoff/biquad.toml
 ```
+
+`make tables` builds only the device tables into `build/tables/`, one ngspice process for each corner, all corners at once. `make tables-doc` and `make tables-slice` rewrite the committed tables note and the unit-test slice from them. `ophel-sizer look-up nfet_01v8 tt id_w --gm-id 10 --l 1 --vds 0.5 --vsb 0.2` reads one value.
 
 `make` creates a Python environment in `build/venv` and installs the package with numpy, scipy, sympy, pandas, matplotlib, pytest, jinja2 and klayout from PyPI. Every one of them is served, so no substitute was needed.
 
@@ -18,7 +20,7 @@ make test   # pytest, then signoff run signoff/biquad.toml
 | Tool | Used for |
 |---|---|
 | `signoff` | sign-off: DRC (Magic and the kit's KLayout deck), LVS (Magic and netgen), extraction, the spec rows on the extracted netlists at every corner, goals and faults |
-| ngspice 45 | benches and the sizing runs |
+| ngspice 45 | benches, the device tables and the sizing runs |
 | xschem | schematic netlists for LVS |
 | Magic | layout, with the kit's device generators |
 | KLayout (Python module) | the guard ring check |
@@ -30,11 +32,12 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 | Folder | Contents |
 |---|---|
-| `src/ophel_sizer/` | the package: cell netlists from the sizing record, schematic generator |
+| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, cell netlists from the sizing record, schematic generator |
 | `specs/` | sizing record |
 | `xschem/` | generated schematics (do not edit, run `make`) |
 | `layout/` | Magic Tcl layout generator and the KLayout guard ring check |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
+| `scripts/` | `time_tables.sh`, a clean `make tables` with one core for each corner |
+| `tests/` | pytest; `tests/cases/` holds our own inputs (a slice of the tt table among them), `tests/faults/` the planted faults |
