@@ -110,6 +110,11 @@ def test_error_lines():
     assert spice.error_line("error_amp = 1\nerrors in the title are fine\n") is None
 
 
+def test_the_first_error_line_is_named_in_either_order():
+    assert spice.error_line("Error: first\nngspice ok\nERROR second\n") == "Error: first"
+    assert spice.error_line("ERROR second\nngspice ok\nError: first\n") == "ERROR second"
+
+
 # DATA FILES
 
 HEADER = " frequency       a       b\n"

@@ -54,18 +54,55 @@ def test_thermal_noise_is_near_the_kit_factor_in_strong_inversion():
 
 # MODEL LOADS
 
-def test_one_model_load_per_corner(tmp_path):
-    grid = tables.Grid(devices=("nfet_01v8",), lengths=(1.0,), vgs=(0.6, 0.8), vds=(0.3, 0.6), vsb=(0.0, 0.3))
+TINY = tables.Grid(devices=("nfet_01v8",), lengths=(1.0,), vgs=(0.6, 0.8), vds=(0.3, 0.6), vsb=(0.0, 0.3))
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiny")
     before = len(spice.started())
-    paths = tables.build_all(["tt", "ss", "ff"], tmp_path, grid, log=lambda line: None)
-    runs = spice.started()[before:]
+    paths = tables.build_all(["tt", "ss", "ff"], folder, TINY, log=lambda line: None)
+    return folder, paths, spice.started()[before:]
+
+
+def test_one_model_load_per_corner(tiny):
+    _, paths, runs = tiny
     assert len(runs) == 3
     assert sorted(run.deck.parent.name for run in runs) == ["run_ff", "run_ss", "run_tt"]
     assert all(run.libraries == 1 for run in runs)
     for path, name in zip(paths, ["tt", "ss", "ff"]):
-        table = tables.load(path)
-        assert table.meta["corner"] == name
+        assert tables.load(path).meta["corner"] == name
     assert tables.load(paths[1]).meta["temp_c"] == 85
+
+
+def copy_run(tiny, target):
+    source = tiny[0] / "run_tt"
+    target.mkdir()
+    for name in ("dc.txt", "noise.txt", "ac.txt"):
+        (target / name).write_text((source / name).read_text())
+    return target
+
+
+def test_assembled_run_matches_its_files(tiny, tmp_path):
+    folder = copy_run(tiny, tmp_path / "run")
+    values = tables.assemble(TINY, folder)["nfet_01v8"]
+    assert values["id"].shape == (1, 2, 2, 2)
+    assert np.all(values["id"][0, :, :, 1] > values["id"][0, :, :, 0])
+
+
+@pytest.mark.parametrize("name, damage, message", [
+    ("dc.txt", lambda text: text.replace(" 8.00000000e-01", " 8.10000000e-01", 1), "does not follow the VGS grid"),
+    ("dc.txt", lambda text: text[:text.rindex(" v-sweep")], "3 sweeps, not 4"),
+    ("noise.txt", lambda text: text[:text.rindex(" frequency")], "7 analyses, not 8"),
+    ("noise.txt", lambda text: text.replace(" 1.00000000e+05", " 2.00000000e+05", 1), "frequencies are not"),
+    ("ac.txt", lambda text: text.replace(" 1.00000000e+06", " 1.00000000e+03", 1), "frequency is not"),
+    ("ac.txt", lambda text: text.replace("frequency", "freq", 1), "header does not name"),
+])
+def test_damaged_run_fails(tiny, tmp_path, name, damage, message):
+    folder = copy_run(tiny, tmp_path / "run")
+    (folder / name).write_text(damage((folder / name).read_text()))
+    with pytest.raises((tables.TableError, spice.SpiceError), match=message):
+        tables.assemble(TINY, folder)
 
 
 def test_deck_loads_the_library_once_and_runs_one_thread():

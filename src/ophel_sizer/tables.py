@@ -251,8 +251,9 @@ def commit():
         return "unknown"
     if run.returncode != 0:
         return "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # Only changes to what the tables are built from mark the stamp.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "src", "signoff",
+                            "Makefile", "pyproject.toml"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return run.stdout.strip() + ("+changes" if dirty else "")
 
 
