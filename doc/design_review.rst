@@ -73,12 +73,12 @@ A design review of the plan came before any design work, and a second reading of
      - The maximum source capacitance at ``in`` is 0.5 pF. An RC zero at the amplifier output (Rz with a 2 pF MOS capacitor) and a fixed 0.1 pF at f keep the loop stable from 0 to 0.5 pF. A larger source must be buffered before ``in``.
      - Own rows ``follower1_pm``, ``follower1_pm_cmax``, ``follower2_pm`` and ``follower2_pm_cmax`` (at least 45 degrees at every corner on the extracted cells) and the step overshoot figures of the ``cfta`` bench.
    * - 13
-     - The plan sizes every device from current density at a given gm/ID, with no width in the tables. The kit's models are binned in W, so at gm/ID = 10 and L = 1 um the current density of nfet_01v8_lvt at W = 0.42 um (the pair finger of the first cut) is about 20 % below the W = 5 um table, and the VGS of pfet_01v8 at W = 0.42 um is about 0.1 V lower.
+     - The plan sizes every device from current density at a given gm/ID, with no width in the tables. The kit's models are binned in W, so at gm/ID = 10, L = 1 um, VDS = 0.6 V, VSB = 0 and tt the current density of nfet_01v8_lvt at W = 0.42 um (the pair finger of the first cut) is about 20 % below the W = 5 um table, and the VGS of pfet_01v8 at W = 0.42 um is about 0.1 V lower (width study of ``make tables-doc`` on the tables of commit 47b714e).
      - moderate
      - The tables hold W = 5 um, and the device-tables note gives the spread over W = 0.42, 1, 2 and 5 um for every device, generated with the tables. A sizing step that draws narrower fingers checks the device in a direct run, or the tables gain a width axis for their DC quantities with the sizing tool.
      - Width section of the device-tables note (``make tables-doc``); the sizing tool's prediction tests, pending.
    * - 14
-     - gm/ID of pfet_01v8 at ff (-40 C) does not fall steadily with VSG: it rises by about 0.6 /V near 1 V, so a gm/ID between 20.7 and 21.4 /V is met at two gate voltages at L = 1 um.
+     - gm/ID of pfet_01v8 at ff (-40 C) does not fall steadily with VSG: it rises by about 0.6 /V near 1 V, so a gm/ID between 20.7 and 21.4 /V is met at two gate voltages at L = 1 um, VDS = 0.6 V and VSB = 0 (tables of commit 47b714e).
      - minor
      - The look-up takes the crossing nearest strong inversion and accepts every gm/ID between the least and the greatest value of the curve.
      - ``tests/test_tables.py``: crossings in either order, the hump case, and the direct run at ff.
