@@ -8,7 +8,7 @@ CELLS := cfta1 cfta2
 
 export PDK_ROOT
 
-.PHONY: all cells tables tables-slice tables-doc test pytest signoff clean
+.PHONY: all cells tables tables-slice tables-doc equations-doc test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -49,6 +49,9 @@ tables-slice: tables
 
 tables-doc: tables
 	$(PYTHON) -m ophel_sizer.cli tables-doc
+
+equations-doc: build/venv/.installed
+	$(PYTHON) -m ophel_sizer.cli equations-doc
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

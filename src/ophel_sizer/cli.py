@@ -1,8 +1,9 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from ophel_sizer import lookup, spice, tables
+from ophel_sizer import equations, lookup, spice, tables
 
 SLICE = tables.ROOT / "tests" / "cases" / "tables" / "tt.npz"
 SLICE_DEVICES = tables.DEVICES
@@ -32,6 +33,17 @@ def command_tables_doc(args):
     from ophel_sizer import tabledoc
     for path in tabledoc.write(args.folder, args.doc):
         print(f"wrote {path}")
+
+
+def command_outputs(args):
+    block = equations.read_netlist(args.netlist)
+    data = equations.table(equations.analyse(block, ideal=not args.nonideal))
+    print(json.dumps(data, indent=2) if args.json else equations.text_table(data))
+
+
+def command_equations_doc(args):
+    from ophel_sizer import paper
+    print(f"wrote {paper.write(args.out)}")
 
 
 def parser():
@@ -65,14 +77,25 @@ def parser():
     doc.add_argument("--folder", type=Path, default=tables.FOLDER)
     doc.add_argument("--doc", type=Path, default=tables.ROOT / "doc")
     doc.set_defaults(run=command_tables_doc)
+
+    outputs = commands.add_parser("outputs", help="the biquad output table from the nodal analysis of a netlist")
+    outputs.add_argument("--netlist", type=Path, default=equations.MODEL)
+    outputs.add_argument("--nonideal", action="store_true", help="keep alpha, beta and gamma as symbols")
+    outputs.add_argument("--json", action="store_true")
+    outputs.set_defaults(run=command_outputs)
+
+    note = commands.add_parser("equations-doc", help="doc/equations.md from the netlist and the paper's equations")
+    note.add_argument("--out", type=Path, default=tables.ROOT / "doc" / "equations.md")
+    note.set_defaults(run=command_equations_doc)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         args.run(args)
-    except (tables.TableError, lookup.LookUpError, spice.SpiceError) as error:
+    except (tables.TableError, lookup.LookUpError, spice.SpiceError, equations.EquationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@
 
 Ophel-Sizer sizes a current-mode gm-C filter channel on the SKY130 process: a tunable CFTA biquad and a five-way output mux with secondary ESD. It sizes the blocks from equations and its own gm/ID tables, writes their schematics and layouts, and proves them on the extracted layouts at tt, ss and ff.
 
-The first landing holds the two ZC-CFTA cells of the biquad (`cfta1`, lossless, and `cfta2`, lossy). They are built from a hand-chosen first-cut sizing record (`specs/cfta_first_cut.json`) that the sizing tool will replace. The sizing tool so far builds its device tables (gm/ID, intrinsic gain, ft and noise of the kit's 1.8 V devices at tt, ss and ff) and looks values up in them (`doc/tables.md`). Design notes are in `doc/`.
+The first landing holds the two ZC-CFTA cells of the biquad (`cfta1`, lossless, and `cfta2`, lossy). They are built from a hand-chosen first-cut sizing record (`specs/cfta_first_cut.json`) that the sizing tool will replace. The sizing tool so far builds its device tables (gm/ID, intrinsic gain, ft and noise of the kit's 1.8 V devices at tt, ss and ff) and looks values up in them (`doc/tables.md`), and it derives the biquad's output table, f0, Q and BW and their non-ideal forms from a netlist of ideal CFTAs (`doc/equations.md`). Design notes are in `doc/`.
 
 ## Set-up on a fresh machine
 
@@ -12,6 +12,8 @@ make test   # pytest, then signoff run signoff/biquad.toml
 ```
 
 `make tables` builds only the device tables into `build/tables/`, one ngspice process for each corner, all corners at once. `make tables-doc` and `make tables-slice` rewrite the committed tables note and the unit-test slice from them. `ophel-sizer look-up nfet_01v8 tt id_w --gm-id 10 --l 1 --vds 0.5 --vsb 0.2` reads one value.
+
+`ophel-sizer outputs` prints the biquad's output table from the bench model `models/biquad_ideal.spice` (`--json` for the same as JSON, `--nonideal` to keep the alpha, beta and gamma factors, `--netlist` for another netlist). `make equations-doc` rewrites the equations note from it.
 
 `make` creates a Python environment in `build/venv` and installs the package with numpy, scipy, sympy, pandas, matplotlib, pytest, jinja2 and klayout from PyPI. Every one of them is served, so no substitute was needed.
 
@@ -32,7 +34,8 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 | Folder | Contents |
 |---|---|
-| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, cell netlists from the sizing record, schematic generator |
+| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, biquad equations, cell netlists from the sizing record, schematic generator |
+| `models/` | bench models with ideal elements, never signed off |
 | `specs/` | sizing record |
 | `xschem/` | generated schematics (do not edit, run `make`) |
 | `layout/` | Magic Tcl layout generator and the KLayout guard ring check |
