@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, and row 15 is a weakness of the first look-up.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ A design review of the plan came before any design work, and a second reading of
    * - 7
      - The tables have no body-bias axis.
      - moderate
-     - VSB axis from 0 to 0.9 V in the tables (0, 0.15, 0.35, 0.6 and 0.9 V), interpolated on the logarithm of each positive quantity.
+     - VSB axis from 0 to 0.9 V in the tables (0, 0.15, 0.35, 0.6 and 0.9 V), interpolated on the logarithm of each current, conductance, capacitance and noise density.
      - Look-up at gm/ID = 10, L = 1 um, VDS = 0.5 V and VSB = 0.2 V against a direct run of each device, within 3 % for current and gm, at tt and ff (``tests/test_tables.py``).
    * - 8
      - Swapped select bits cannot be caught as planned.
@@ -78,7 +78,12 @@ A design review of the plan came before any design work, and a second reading of
      - The tables hold W = 5 um, and the device-tables note gives the spread over W = 0.42, 1, 2 and 5 um for every device, generated with the tables. A sizing step that draws narrower fingers checks the device in a direct run, or the tables gain a width axis for their DC quantities with the sizing tool.
      - Width section of the device-tables note (``make tables-doc``); the sizing tool's prediction tests, pending.
    * - 14
-     - gm/ID of pfet_01v8 at ff (-40 C) does not fall steadily with VSG: it rises by about 0.6 /V near 1 V, so a gm/ID between 20.7 and 21.4 /V is met at two gate voltages at L = 1 um, VDS = 0.6 V and VSB = 0 (tables of commit 47b714e).
+     - gm/ID of pfet_01v8 at ff (-40 C) does not fall steadily with VSG: it rises by about 0.6 /V near 1 V, so a gm/ID between 20.7 and 21.4 /V is met at three gate voltages at L = 1 um, VDS = 0.6 V and VSB = 0 (tables of commit 47b714e).
      - minor
      - The look-up takes the crossing nearest strong inversion and accepts every gm/ID between the least and the greatest value of the curve.
      - ``tests/test_tables.py``: crossings in either order, the hump case, and the direct run at ff.
+   * - 15
+     - The first look-up interpolated in log L between the table's lengths. Near minimum length the current does not scale as 1/L, so a length between two table lengths missed the drain current of a direct run by several percent, while the only direct-run check sat at a table length.
+     - moderate
+     - The look-up takes L only at the table's own lengths and refuses any other, and the sizing picks its lengths from that list. VDS and VSB are still interpolated.
+     - ``tests/test_tables.py``: a length between two table lengths is refused, and a direct run at the shortest table length of each device, at VDS and VSB between grid values.

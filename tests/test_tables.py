@@ -30,10 +30,41 @@ def compared(request, tmp_path_factory):
 
 @pytest.mark.parametrize("device", tables.DEVICES)
 @pytest.mark.parametrize("figure, tolerance", [("id", 0.03), ("gm", 0.03), ("gm_id", 0.03), ("vdsat", 0.03),
-                                               ("cgg", 0.03), ("ft", 0.03), ("n10k", 0.05), ("n100k", 0.05)])
+                                               ("cgg", 0.03), ("ft", 0.03), ("n10k", 0.05), ("n100k", 0.05),
+                                               ("n1g", 0.05)])
 def test_point_against_direct_run(compared, device, figure, tolerance):
     table, direct = compared[device][figure]
     assert table == pytest.approx(direct, rel=tolerance)
+
+
+SHORTEST = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+
+
+@pytest.fixture(scope="module")
+def compared_short(tmp_path_factory):
+    folder = built_folder()
+    result = {}
+    for l in sorted(set(SHORTEST.values())):
+        devices = tuple(d for d, shortest in SHORTEST.items() if shortest == l)
+        run = tmp_path_factory.mktemp(f"short_{l:g}")
+        result.update(crosscheck.compare(folder, run, corner="tt", gm_id=10, l=l, vds=0.5, vsb=0.2,
+                                         devices=devices))
+    return result
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("figure, tolerance", [("id", 0.03), ("gm", 0.03), ("n1g", 0.05)])
+def test_shortest_length_against_direct_run(compared_short, device, figure, tolerance):
+    table, direct = compared_short[device][figure]
+    assert table == pytest.approx(direct, rel=tolerance)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_noise_at_1_ghz_is_mostly_thermal(compared, device):
+    """So a thermal density off by a factor of 2 cannot pass the 5 % bound there."""
+    width = lookup.table("tt", SLICE).meta["width_um"]
+    thermal = lookup.look_up(device, "tt", "sth_w", gm_id=10, folder=SLICE, **POINT) * width
+    assert thermal / compared[device]["n1g"][0] > 0.9
 
 
 def test_ft_is_gm_over_two_pi_cgg_at_a_grid_point():
@@ -47,7 +78,7 @@ def test_ft_is_gm_over_two_pi_cgg_at_a_grid_point():
     assert 1e8 < ft < 1e11
 
 
-def test_thermal_noise_is_near_the_kit_factor_in_strong_inversion():
+def test_thermal_noise_factor_at_gm_id_8_is_near_the_kit_factor():
     gamma = lookup.look_up("nfet_01v8", "tt", "gamma", gm_id=8, folder=SLICE, **POINT)
     assert 1.5 < gamma < 3.0
 
@@ -150,11 +181,31 @@ def rewrite(source, target, change):
                                                       "temp_c": 27, "width_um": 5}))}), "format 99"),
     (lambda a: a["pfet_01v8/id"].__setitem__((0, 0, 0, 5), np.nan), "not a number"),
     (lambda a: a.pop("meta"), "no meta"),
+    (lambda a: a["pfet_01v8/sfl10k"].__setitem__((0, 0, 0, 0), 0.0), "sfl10k holds a zero"),
 ])
 def test_damaged_table_fails(tmp_path, change, message):
     path = rewrite(SLICE / "tt.npz", tmp_path / "tt.npz", change)
     with pytest.raises(tables.TableError, match=message):
         tables.load(path)
+
+
+def with_meta(tmp_path, name, **changes):
+    def change(arrays):
+        meta = json.loads(str(arrays["meta"]))
+        arrays["meta"] = np.array(json.dumps(dict(meta, **changes)))
+    return rewrite(SLICE / "tt.npz", tmp_path / name, change)
+
+
+def test_table_of_another_corner_is_refused(tmp_path):
+    with_meta(tmp_path, "ff.npz")
+    with pytest.raises(lookup.LookUpError, match="holds the tt corner, not ff"):
+        lookup.look_up("nfet_01v8", "ff", "id_w", gm_id=10, folder=tmp_path, **POINT)
+
+
+def test_table_of_another_kit_is_refused(tmp_path):
+    with_meta(tmp_path, "tt.npz", kit="nokit")
+    with pytest.raises(lookup.LookUpError, match="built with the kit nokit"):
+        lookup.look_up("nfet_01v8", "tt", "id_w", gm_id=10, folder=tmp_path, **POINT)
 
 
 def test_unknown_corner():
@@ -221,9 +272,16 @@ def test_each_axis_limit_holds_and_just_past_it_fails(axis):
             lookup.look_up("nfet_01v8", "tt", "id_w", vgs=1.0, folder=SLICE, **point)
 
 
+def test_length_between_table_lengths_is_refused():
+    lookup.look_up("nfet_01v8", "tt", "id_w", vgs=1.0, folder=SLICE, **dict(POINT, l=2.0))
+    with pytest.raises(lookup.LookUpError, match=r"l = 1.2 um is not a table length \(0.5, 1, 2 um\)"):
+        lookup.look_up("nfet_01v8", "tt", "id_w", vgs=1.0, folder=SLICE, **dict(POINT, l=1.2))
+
+
 def test_vgs_limits():
     table = slice_table()
     lookup.look_up("nfet_01v8", "tt", "id_w", vgs=float(table.vgs[-1]), folder=SLICE, **POINT)
+    lookup.look_up("nfet_01v8", "tt", "id_w", vgs=float(table.vgs[0]), folder=SLICE, **POINT)
     with pytest.raises(lookup.LookUpError, match="vgs = 1.81 V is outside the table"):
         lookup.look_up("nfet_01v8", "tt", "id_w", vgs=1.81, folder=SLICE, **POINT)
     with pytest.raises(lookup.LookUpError, match="vgs = -0.01 V is outside the table"):
@@ -237,6 +295,8 @@ def test_gm_id_limits():
     top, bottom = float(ratio.max()), float(ratio.min())
     assert lookup.look_up("nfet_01v8", "tt", "gm_id", gm_id=top * 0.999, folder=SLICE, **POINT) == \
         pytest.approx(top * 0.999, rel=1e-3)
+    assert lookup.look_up("nfet_01v8", "tt", "gm_id", gm_id=bottom * 1.001, folder=SLICE, **POINT) == \
+        pytest.approx(bottom * 1.001, rel=1e-3)
     for target in (top * 1.001, bottom * 0.999):
         with pytest.raises(lookup.LookUpError, match="gm_id = .* is outside what the device reaches"):
             lookup.look_up("nfet_01v8", "tt", "vgs", gm_id=target, folder=SLICE, **POINT)

@@ -8,7 +8,8 @@ from scipy.interpolate import PchipInterpolator
 
 from ophel_sizer import lookup, spice, tables
 
-FIGURES = ("id", "gm", "vdsat", "cgg_model", "cgg", "n10k", "n100k")
+FIGURES = ("id", "gm", "vdsat", "cgg_model", "cgg", "n10k", "n100k", "n1g")
+THERMAL_HZ = 1e9
 
 
 def direct_deck(kit, corner_, points, width, l, vds, vsb):
@@ -39,6 +40,11 @@ def direct_deck(kit, corner_, points, width, l, vds, vsb):
                   f"let n10k{k} = onoise_spectrum[0] ^ 2",
                   f"let n100k{k} = onoise_spectrum[1] ^ 2",
                   f"print n10k{k} n100k{k}",
+                  "destroy all",
+                  f"noise v(o{k}) vg{k} lin 1 {THERMAL_HZ:g} {THERMAL_HZ:g}",
+                  "setplot noise1",
+                  f"let n1g{k} = onoise_spectrum[0] ^ 2",
+                  f"print n1g{k}",
                   "destroy all"]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -48,7 +54,9 @@ def compare(folder, run_folder, corner="tt", gm_id=10.0, l=1.0, vds=0.5, vsb=0.2
     """{device: {figure: (from the table, from the direct run)}} at one gm/ID, L, VDS and VSB.
 
     Noise is compared as the total drain noise at 10 kHz and 100 kHz (thermal plus flicker),
-    because the direct run sees the device whole.
+    because the direct run sees the device whole. At 100 kHz the thermal noise of a short
+    NMOS is only a few percent of the total, so the thermal density is checked again at 1 GHz,
+    with the flicker noise carried on from the table's slope between 10 kHz and 100 kHz.
     """
     table = lookup.table(corner, folder)
     width = table.meta["width_um"]
@@ -63,8 +71,9 @@ def compare(folder, run_folder, corner="tt", gm_id=10.0, l=1.0, vds=0.5, vsb=0.2
     for k, device in enumerate(devices):
         t = looked[device]
         thermal = t["sth_w"] * width
+        slope = math.log10(t["sfl10k_w"] / t["sfl100k_w"])
+        flicker_high = t["sfl100k_w"] * width * (1e5 / THERMAL_HZ) ** slope
         result[device] = {
-            "vgs": (t["vgs"], t["vgs"]),
             "id": (t["id_w"] * width, direct[f"id{k}"]),
             "gm": (t["gm_w"] * width, direct[f"gm{k}"]),
             "gm_id": (t["gm_id"], direct[f"gm{k}"] / direct[f"id{k}"]),
@@ -74,6 +83,7 @@ def compare(folder, run_folder, corner="tt", gm_id=10.0, l=1.0, vds=0.5, vsb=0.2
             "ft": (t["ft"], direct[f"gm{k}"] / (2 * math.pi * direct[f"cgg{k}"])),
             "n10k": (thermal + t["sfl10k_w"] * width, direct[f"n10k{k}"]),
             "n100k": (thermal + t["sfl100k_w"] * width, direct[f"n100k{k}"]),
+            "n1g": (thermal + flicker_high, direct[f"n1g{k}"]),
         }
     return result
 

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq
 
-from ophel_sizer import tables
+from ophel_sizer import spice, tables
 
 BOLTZMANN = 1.380649e-23
 
@@ -45,7 +45,12 @@ def table(corner, folder=None):
         raise LookUpError(f"{path}: no such table; run make tables")
     key = (str(path.resolve()), path.stat().st_mtime_ns)
     if key not in _cache:
-        _cache[key] = tables.load(path)
+        loaded = tables.load(path)
+        if loaded.meta["corner"] != corner:
+            raise LookUpError(f"{path}: holds the {loaded.meta['corner']} corner, not {corner}")
+        if loaded.meta["kit"] != spice.KIT:
+            raise LookUpError(f"{path}: built with the kit {loaded.meta['kit']}, not {spice.KIT}")
+        _cache[key] = loaded
     return _cache[key]
 
 
@@ -55,29 +60,33 @@ def check_range(name, value, axis, unit, where):
         raise LookUpError(f"{where}: {name} = {value:g} {unit} is outside the table ({lo:g} to {hi:g} {unit})")
 
 
-def curves(table_, device, l, vds, vsb):
-    """Every stored quantity against VGS at one L, VDS and VSB.
+def length_index(lengths, l, where):
+    """L is taken only at a table length, because interpolating in L misses by up to 9 % at short L."""
+    check_range("l", l, lengths, "um", where)
+    match = np.flatnonzero(np.isclose(lengths, l, rtol=0, atol=1e-6))
+    if len(match) != 1:
+        raise LookUpError(f"{where}: l = {l:g} um is not a table length ({', '.join(f'{v:g}' for v in lengths)} um)")
+    return int(match[0])
 
-    Positive quantities are interpolated as logarithms over log L, VSB and VDS, so that
-    a current that falls exponentially below threshold or as 1/L is carried exactly.
+
+def curves(table_, device, l, vds, vsb):
+    """Every stored quantity against VGS at one table L and at any VDS and VSB.
+
+    Currents, conductances, capacitances and noise densities are interpolated as logarithms,
+    so that a current that falls exponentially below threshold is carried without a kink.
     """
     where = f"{device} at {table_.corner}"
     if device not in table_.values:
         raise LookUpError(f"{where}: no such device in {table_.path.name} ({', '.join(table_.values)})")
-    lengths = table_.lengths[device]
-    check_range("l", l, lengths, "um", where)
+    index = length_index(table_.lengths[device], l, where)
     check_range("vsb", vsb, table_.vsb, "V", where)
     check_range("vds", vds, table_.vds, "V", where)
-    point = np.array([math.log(l), vsb, vds])
-    point = np.clip(point, [math.log(lengths[0]), table_.vsb[0], table_.vds[0]],
-                    [math.log(lengths[-1]), table_.vsb[-1], table_.vds[-1]])
-    axes = (np.log(lengths), table_.vsb, table_.vds)
+    point = np.clip([vsb, vds], [table_.vsb[0], table_.vds[0]], [table_.vsb[-1], table_.vds[-1]])
     result = {}
     for q, array in table_.values[device].items():
-        positive = bool(np.all(array > 0))
-        grid = RegularGridInterpolator(axes, np.log(array) if positive else array)
-        curve = grid(point)[0]
-        result[q] = (curve, positive)
+        logarithmic = q in tables.LOGARITHMIC
+        grid = RegularGridInterpolator((table_.vsb, table_.vds), np.log(array[index]) if logarithmic else array[index])
+        result[q] = (grid(point)[0], logarithmic)
     return result
 
 

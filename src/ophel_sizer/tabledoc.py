@@ -110,6 +110,9 @@ def write(folder, doc):
     if commit.endswith("+changes"):
         raise DocError("the tables were built from a tree with uncommitted changes; commit, then run "
                        "scripts/time_tables.sh")
+    if tables.commit() != commit:
+        raise DocError(f"the tree is at {tables.commit()} and the tables at {commit}; the note's direct runs "
+                       "must run on the tree that built the tables")
     run = f"make tables at {commit}"
     images = doc / "tables"
     images.mkdir(parents=True, exist_ok=True)

@@ -23,6 +23,7 @@ FORMAT = 1
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 QUANTITIES = ("id", "gm", "gds", "vdsat", "vth", "cgg", "sth", "sfl10k", "sfl100k")
 DC_QUANTITIES = ("id", "gm", "gds", "vdsat", "vth")
+LOGARITHMIC = ("id", "gm", "gds", "cgg", "sth", "sfl10k", "sfl100k")
 
 
 class TableError(ValueError):
@@ -237,10 +238,10 @@ def assemble(grid, folder):
 
 # BUILD
 
-def meta_for(grid, corner_, kit, seconds):
+def meta_for(grid, corner_, kit, seconds, stamp):
     return {"format": FORMAT, "kit": kit.name, "corner": corner_.name, "process": corner_.process,
             "temp_c": corner_.temp, "width_um": grid.width, "ac_hz": grid.ac_hz, "noise_hz": list(grid.noise_hz),
-            "seconds": round(seconds, 1), "commit": commit(),
+            "seconds": round(seconds, 1), "commit": stamp,
             "generator": "ophel-sizer tables (src/ophel_sizer/tables.py)"}
 
 
@@ -251,10 +252,12 @@ def commit():
         return "unknown"
     if run.returncode != 0:
         return "unknown"
-    # Only changes to what the tables are built from mark the stamp.
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "src", "signoff",
-                            "Makefile", "pyproject.toml"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return run.stdout.strip() + ("+changes" if dirty else "")
+    # Only changes to what the tables are built from mark the stamp, new files under src among them.
+    status = subprocess.run(["git", "status", "--porcelain", "--", "src", "signoff", "Makefile", "pyproject.toml"],
+                            cwd=ROOT, capture_output=True, text=True)
+    if status.returncode != 0:
+        return "unknown"
+    return run.stdout.strip() + ("+changes" if status.stdout.strip() else "")
 
 
 def write(path, grid, tables, meta):
@@ -276,6 +279,7 @@ def build(name, folder=FOLDER, grid=Grid(), limits=LIMITS, kit=None, log=print):
     kit = kit or spice.find_kit()
     folder = Path(folder)
     run_folder = folder / f"run_{name}"
+    stamp = commit()
     begin = time.monotonic()
     log(f"tables {name}: started, {len(grid.instances())} devices, "
         f"{len(grid.vsb) * len(grid.vds) * len(grid.vgs)} bias points each")
@@ -284,7 +288,7 @@ def build(name, folder=FOLDER, grid=Grid(), limits=LIMITS, kit=None, log=print):
     tables = assemble(grid, run_folder)
     seconds = time.monotonic() - begin
     path = folder / f"{name}.npz"
-    write(path, grid, tables, meta_for(grid, corner_, kit, seconds))
+    write(path, grid, tables, meta_for(grid, corner_, kit, seconds, stamp))
     log(f"tables {name}: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} in {seconds:.0f} s")
     return path
 
@@ -294,13 +298,14 @@ def build_all(names, folder=FOLDER, grid=Grid(), limits=LIMITS, kit=None, log=pr
     for name in names:
         corner(name, limits)
     kit = kit or spice.find_kit()
+    stamp = commit()
     begin = time.monotonic()
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
         jobs = [pool.submit(build, name, folder, grid, limits, kit, log) for name in names]
         paths = [job.result() for job in jobs]
     seconds = time.monotonic() - begin
     record = {"corners": list(names), "seconds": round(seconds, 1), "cores": len(os.sched_getaffinity(0)),
-              "host_cores": os.cpu_count(), "commit": commit(), "date": time.strftime("%Y-%m-%d", time.gmtime())}
+              "host_cores": os.cpu_count(), "commit": stamp, "date": time.strftime("%Y-%m-%d", time.gmtime())}
     (Path(folder) / "build.json").write_text(json.dumps(record, indent=1) + "\n")
     log(f"tables: {len(names)} corners in {seconds:.0f} s")
     return paths
@@ -370,6 +375,8 @@ def load(path):
                 raise TableError(f"{path}: {key} has shape {array.shape}, not {shape}")
             if not np.all(np.isfinite(array)) or np.any(array < 0):
                 raise TableError(f"{path}: {key} holds a value that is negative or not a number")
+            if q in LOGARITHMIC and np.any(array == 0):
+                raise TableError(f"{path}: {key} holds a zero, which its logarithmic interpolation cannot take")
             values[device][q] = array
         lengths[device] = l
     return Table(path, meta, axes["vgs"], axes["vds"], axes["vsb"], lengths, values)
@@ -391,7 +398,7 @@ def cut(table, path, devices, lengths, vds, vsb):
         arrays[f"{device}/l"] = np.array(lengths, dtype=float)
         for q in QUANTITIES:
             array = table.values[device][q][np.ix_(pick_l, pick_vsb, pick_vds, range(len(table.vgs)))]
-            arrays[f"{device}/{q}"] = array.astype(np.float32)
+            arrays[f"{device}/{q}"] = array
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, **arrays)
