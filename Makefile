@@ -40,7 +40,8 @@ build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/
 # build.json is written last, so it stands for the whole set.
 tables: build/tables/build.json
 
-build/tables/build.json: src/ophel_sizer/tables.py src/ophel_sizer/spice.py signoff/biquad.limits.toml $(VENV)/.installed
+build/tables/build.json: src/ophel_sizer/tables.py src/ophel_sizer/spice.py src/ophel_sizer/cellnet.py \
+                         signoff/biquad.limits.toml $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cli tables
 
 # The unit-test slice and the tables note are committed, so they are rewritten only on request.

@@ -41,7 +41,7 @@ def direct_deck(kit, corner_, points, width, l, vds, vsb):
                   f"let n100k{k} = onoise_spectrum[1] ^ 2",
                   f"print n10k{k} n100k{k}",
                   "destroy all",
-                  f"noise v(o{k}) vg{k} lin 1 {THERMAL_HZ:g} {THERMAL_HZ:g}",
+                  f"noise v(o{k}) vg{k} lin 2 {THERMAL_HZ:g} {2 * THERMAL_HZ:g}",
                   "setplot noise1",
                   f"let n1g{k} = onoise_spectrum[0] ^ 2",
                   f"print n1g{k}",
@@ -125,7 +125,7 @@ def width_study(folder, run_folder, widths, corner="tt", gm_id=10.0, l=1.0, vds=
         for n, width in enumerate(widths):
             column = 1 + 2 * (k * len(widths) + n)
             current, gm = np.abs(data[:, column]), np.abs(data[:, column + 1])
-            ratio = np.where(current > 0, gm / np.where(current > 0, current, 1), 0.0)
+            ratio = np.divide(gm, current, out=np.zeros_like(gm), where=current > 0)
             vgs = lookup.solve_vgs(table.vgs, ratio, gm_id, f"{where}, W = {width:g} um")
             at = float(np.exp(PchipInterpolator(table.vgs, np.log(np.maximum(current, 1e-30)))(vgs)))
             result[device].append((width, at / width / id_w, vgs - vgs_table))

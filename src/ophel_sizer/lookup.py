@@ -125,15 +125,12 @@ def look_up(device, corner, quantity, *, l, vds, vsb=0.0, gm_id=None, vgs=None, 
     c = curves(table_, device, l, vds, vsb)
 
     def at(q, v):
-        curve, positive = c[q]
+        curve, logarithmic = c[q]
         value = float(PchipInterpolator(table_.vgs, curve)(v))
-        return math.exp(value) if positive else value
+        return math.exp(value) if logarithmic else value
 
     if gm_id is not None:
-        gm_curve = np.exp(c["gm"][0]) if c["gm"][1] else c["gm"][0]
-        id_curve = np.exp(c["id"][0]) if c["id"][1] else c["id"][0]
-        with np.errstate(divide="ignore", invalid="ignore"):
-            ratio = np.where(id_curve > 0, gm_curve / id_curve, 0.0)
+        ratio = np.exp(c["gm"][0] - c["id"][0])
         vgs = solve_vgs(table_.vgs, ratio, gm_id, where)
     else:
         check_range("vgs", vgs, table_.vgs, "V", where)

@@ -174,11 +174,10 @@ def run(deck, folder, *, name="deck", values=(), files=(), progress=None, kit=No
     bad = error_line(log)
     if bad:
         raise SpiceError(f"{where}: ngspice reports: {bad}")
+    last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
     if status != 0:
-        last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
         raise SpiceError(f"{where}: ngspice exited with status {status} (last line: {last})")
     if not any(line.strip() == DONE for line in lines):
-        last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
         raise SpiceError(f"{where}: ngspice stopped before the end of the deck (last line: {last})")
     missing = [output for output in files if not (folder / output).is_file()]
     if missing:

@@ -91,7 +91,7 @@ def check_rows(folder, run_folder):
     result = crosscheck.compare(folder, run_folder, corner="tt", **CHECK)
     rows = []
     for device, figures in result.items():
-        for figure in ("id", "gm", "vdsat", "cgg", "ft", "n10k", "n100k"):
+        for figure in ("id", "gm", "vdsat", "cgg", "ft", "n10k", "n100k", "n1g"):
             table, direct = figures[figure]
             rows.append({"device": device, "figure": figure, "table": table, "direct": direct,
                          "error": 100 * (table - direct) / direct})
@@ -115,13 +115,14 @@ def write(folder, doc):
                        "must run on the tree that built the tables")
     run = f"make tables at {commit}"
     images = doc / "tables"
+    checked, result = check_rows(folder, folder / "run_check")
+    width_rows = crosscheck.width_study(folder, folder / "run_widths", WIDTHS, **REFERENCE)
     images.mkdir(parents=True, exist_ok=True)
     written = []
     for device in tables.DEVICES:
         path = images / f"{device}.png"
         plot(device, loaded, path, run)
         written.append(path)
-    checked, result = check_rows(folder, folder / "run_check")
     model, measured = result["nfet_01v8"]["cgg_model"]
     overlap = 100 * (measured - model) / measured
     first = next(iter(loaded.values()))
@@ -133,7 +134,7 @@ def write(folder, doc):
         commit=commit, meta=first.meta, tables=loaded, grid=grid, record=record,
         reference=REFERENCE, reference_rows=reference_rows(loaded, folder), check=CHECK,
         check_rows=checked, overlap=overlap, widths=WIDTHS,
-        width_rows=crosscheck.width_study(folder, folder / "run_widths", WIDTHS, **REFERENCE), devices=tables.DEVICES,
+        width_rows=width_rows, devices=tables.DEVICES,
         plot_lengths=PLOT_LENGTHS, plot_vds=PLOT_VDS, plot_vsb=PLOT_VSB,
         size_mb=sum(table.path.stat().st_size for table in loaded.values()) / 1e6)
     path = doc / "tables.md"
