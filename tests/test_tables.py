@@ -60,11 +60,14 @@ def test_shortest_length_against_direct_run(compared_short, device, figure, tole
 
 
 @pytest.mark.parametrize("device", tables.DEVICES)
-def test_noise_at_1_ghz_is_mostly_thermal(compared, device):
+@pytest.mark.parametrize("source, corner", [("slice", "tt"), ("built", "tt"), ("built", "ff")])
+def test_noise_at_1_ghz_is_mostly_thermal(source, corner, device):
     """So a thermal density off by a factor of 2 cannot pass the 5 % bound there."""
-    width = lookup.table("tt", SLICE).meta["width_um"]
-    thermal = lookup.look_up(device, "tt", "sth_w", gm_id=10, folder=SLICE, **POINT) * width
-    assert thermal / compared[device]["n1g"][0] > 0.9
+    folder = SLICE if source == "slice" else built_folder()
+    q = {name: lookup.look_up(device, corner, name, gm_id=10, folder=folder, **POINT)
+         for name in ("sth_w", "sfl10k_w", "sfl100k_w")}
+    flicker = q["sfl100k_w"] * (1e5 / crosscheck.THERMAL_HZ) ** math.log10(q["sfl10k_w"] / q["sfl100k_w"])
+    assert q["sth_w"] / (q["sth_w"] + flicker) > 0.9
 
 
 def test_ft_is_gm_over_two_pi_cgg_at_a_grid_point():
