@@ -23,7 +23,8 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # CELL NETLISTS FROM THE SIZING RECORD
-build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py $(VENV)/.installed
+build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py layout/devices.json \
+                      $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cells $(RECORD) $* $@
 
 # SCHEMATICS, typed out and netlisted for LVS
@@ -31,7 +32,7 @@ xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schemati
 	$(PYTHON) -m ophel_sizer.schematic $< xschem/$*.sch --lvs build/xschem
 
 # LAYOUT
-build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/place_route.tcl
+build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/place_route.tcl layout/devices.json
 	mkdir -p build/gds
 	CELL=$* NETLIST=$< OUT=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell.tcl </dev/null
 

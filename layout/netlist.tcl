@@ -1,18 +1,34 @@
 package require json
 
 namespace eval cellnet {
-    # class, row kind, pins, least w and l (um)
-    variable models {
-        sky130_fd_pr__nfet_01v8         {mos nmos {d g s b} 0.42 0.15}
-        sky130_fd_pr__pfet_01v8         {mos pmos {d g s b} 0.42 0.15}
-        sky130_fd_pr__nfet_01v8_lvt     {mos nmos {d g s b} 0.42 0.15}
-        sky130_fd_pr__pfet_01v8_lvt     {mos pmos {d g s b} 0.42 0.35}
-        sky130_fd_pr__res_xhigh_po_0p35 {res res {p n b} 0.35 0.50}
-        sky130_fd_pr__res_high_po_0p35  {res res {p n b} 0.35 0.50}
-    }
+    variable models [dict create]
     variable row_kinds {nmos pmos res}
     variable source ""
 }
+
+# Device classes and least sizes come from the file that the Python netlist check reads too
+proc cellnet::read_models {path} {
+    variable models
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot read the device list ($channel)"
+    }
+    set text [::read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} entries]} {
+        error "$path: not JSON ($entries)"
+    }
+    dict for {model entry} $entries {
+        foreach key {class row pins w_min l_min} {
+            if {![dict exists $entry $key]} {
+                error "$path: $model: $key missing"
+            }
+        }
+        dict set models $model [list [dict get $entry class] [dict get $entry row] [dict get $entry pins] \
+            [dict get $entry w_min] [dict get $entry l_min]]
+    }
+}
+
+cellnet::read_models [file join [file dirname [file normalize [info script]]] devices.json]
 
 proc cellnet::fail {field message} {
     variable source

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ophel_sizer import cellnet, cells
+from ophel_sizer import cellnet, cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "specs" / "cfta_first_cut.json"
@@ -176,9 +176,26 @@ def test_size_without_a_bin_is_named(tmp_path):
         cellnet.check_bins(cell, folder=tmp_path)
 
 
-def test_bins_without_the_kit(tmp_path):
-    with pytest.raises(cellnet.CellNetError, match="is missing"):
-        cellnet.check_bins(small_cell(), pdk_root=tmp_path / "nokit", folder=tmp_path)
+def test_size_without_a_bin_names_the_ngspice_line(tmp_path):
+    with pytest.raises(cellnet.CellNetError, match=r"ngspice reports: .*(no model|could not find|[Ee]rror)"):
+        cellnet.check_bins(small_cell(w=2000.0, l=0.5), folder=tmp_path)
+
+
+def test_bins_without_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(cellnet.CellNetError, match="PDK_ROOT is not set"):
+        cellnet.check_bins(small_cell(), folder=tmp_path)
+
+
+def test_bins_with_an_empty_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(cellnet.CellNetError, match=f"PDK_ROOT={tmp_path} has no kit named sky130A"):
+        cellnet.check_bins(small_cell(), folder=tmp_path)
+
+
+def test_bins_with_a_kit_named_nokit(tmp_path):
+    with pytest.raises(spice.KitError, match="has no kit named nokit"):
+        cellnet.check_bins(small_cell(), kit=spice.find_kit(name="nokit"), folder=tmp_path)
 
 
 # COMMITTED SCHEMATICS

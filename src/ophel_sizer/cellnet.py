@@ -1,20 +1,23 @@
 """Cell netlists: the device list that the schematic and layout generators share."""
 
 import json
+import tempfile
 from pathlib import Path
+
+from ophel_sizer import spice
 
 MOS_PINS = ("d", "g", "s", "b")
 RES_PINS = ("p", "n", "b")
+DEVICES = Path(__file__).resolve().parents[2] / "layout" / "devices.json"
 
-# model name: (pins, minimum w, minimum l)
-MODELS = {
-    "sky130_fd_pr__nfet_01v8": (MOS_PINS, 0.42, 0.15),
-    "sky130_fd_pr__pfet_01v8": (MOS_PINS, 0.42, 0.15),
-    "sky130_fd_pr__nfet_01v8_lvt": (MOS_PINS, 0.42, 0.15),
-    "sky130_fd_pr__pfet_01v8_lvt": (MOS_PINS, 0.42, 0.35),
-    "sky130_fd_pr__res_xhigh_po_0p35": (RES_PINS, 0.35, 0.50),
-    "sky130_fd_pr__res_high_po_0p35": (RES_PINS, 0.35, 0.50),
-}
+
+def read_models(path=DEVICES):
+    """model name: (pins, least w, least l), from the file that the layout generator reads too."""
+    return {model: (tuple(entry["pins"]), entry["w_min"], entry["l_min"])
+            for model, entry in json.loads(Path(path).read_text()).items()}
+
+
+MODELS = read_models()
 
 ROW_KINDS = ("nmos", "pmos", "res")
 
@@ -136,55 +139,49 @@ def to_spice(cell):
 
 # MODEL BINS
 
-def _bin_deck(sizes, library):
-    lines = ["* model bins", f".lib {library} tt", "vd d 0 0.9"]
+def bin_deck(sizes, kit):
+    lines = ["* model bins", kit.lib_line("tt"), "vd d 0 0.9"]
     for i, (model, w, l) in enumerate(sizes):
         if MODELS[model][0] == MOS_PINS:
             lines.append(f"x{i} d d 0 0 {model} W={w:g} L={l:g} nf=1")
         else:
             lines.append(f"x{i} d 0 0 {model} L={l:g}")
-    lines += [".control", "set num_threads=1", "op", "echo bins done", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "op", f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def _bins_run(sizes, library, spinit, folder):
-    import subprocess
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spinit.read_text())
-    (folder / "bins.sp").write_text(_bin_deck(sizes, library))
+def bins_load(sizes, kit, folder):
+    """None when every size loads a model, else the first error line of the run."""
     try:
-        run = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=folder, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise CellNetError("ngspice is not on PATH, so the model bins cannot be checked") from None
-    text = run.stdout + run.stderr
-    return run.returncode == 0 and "bins done" in text and "rror" not in text
+        spice.run(bin_deck(sizes, kit), folder, name="bins", kit=kit)
+    except spice.SpiceError as error:
+        return str(error)
+    return None
 
 
-def check_bins(cell, source="<cell>", pdk_root=None, folder=None):
+def check_bins(cell, source="<cell>", kit=None, folder=None):
     """Every distinct device size must load a model; a failing size is named by bisection."""
-    import os
-    import tempfile
-
-    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
-    library, spinit = combined / "sky130.lib.spice", combined / "spinit"
-    for path in (library, spinit):
-        if not path.exists():
-            raise CellNetError(f"{source}: the kit file {path} is missing, so the model bins cannot be checked")
+    try:
+        kit = kit or spice.find_kit()
+    except spice.KitError as error:
+        raise CellNetError(f"{source}: the model bins cannot be checked: {error}") from None
     owners = {}
     for i, device in enumerate(cell["devices"]):
         owners.setdefault((device["model"], device["w"], device["l"]), i)
     sizes = sorted(owners)
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
         scratch = Path(scratch)
-        if _bins_run(sizes, library, spinit, scratch):
+        failure = bins_load(sizes, kit, scratch)
+        if failure is None:
             return len(sizes)
         while len(sizes) > 1:
-            half = sizes[:len(sizes) // 2]
-            sizes = half if not _bins_run(half, library, spinit, scratch) else sizes[len(sizes) // 2:]
+            halves = (sizes[:len(sizes) // 2], sizes[len(sizes) // 2:])
+            reasons = [bins_load(half, kit, scratch) for half in halves]
+            if reasons[0] is None and reasons[1] is None:
+                raise CellNetError(f"{source}: every size loads alone, and together they fail ({failure})")
+            k = 0 if reasons[0] is not None else 1
+            sizes, failure = halves[k], reasons[k]
     model, w, l = sizes[0]
     i = owners[sizes[0]]
     raise CellNetError(f"{source}: devices[{i}] ({cell['devices'][i]['name']}).w/l: no {model} model bin "
-                       f"takes W={w:g} um, L={l:g} um")
+                       f"takes W={w:g} um, L={l:g} um ({failure})")
