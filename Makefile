@@ -1,20 +1,33 @@
-PDK_ROOT ?= /opt/pdk
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT := sky130A
+KIT_LIBRARY := $(PDK_ROOT)/$(KIT)/libs.tech/combined/sky130.lib.spice
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 RECORD := specs/cfta_first_cut.json
 CELLS := cfta1 cfta2
 
+# KIT
+# The kit comes from PDK_ROOT alone, so a missing or wrong PDK_ROOT stops every target but clean.
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds the $(KIT) kit)
+endif
+ifeq ($(wildcard $(KIT_LIBRARY)),)
+$(error PDK_ROOT=$(PDK_ROOT) has no kit named $(KIT) (no $(KIT_LIBRARY)))
+endif
+endif
+
 export PDK_ROOT
 
-.PHONY: all cells tables tables-slice tables-doc equations-doc test pytest signoff clean
+.PHONY: all cells tables tables-slice tables-doc equations-doc test pytest signoff clean magicrc FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: cells tables
 
-cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice)
+cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
+       build/spice/kit.spice build/spice/cfta_levels.spice
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -31,8 +44,25 @@ build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet
 xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py
 	$(PYTHON) -m ophel_sizer.schematic $< xschem/$*.sch --lvs build/xschem
 
+# BENCH INCLUDES
+# Plain ngspice runs of the benches take the kit and the record's levels from here. The kit
+# file is rewritten only when PDK_ROOT moves, so nothing that includes it is rebuilt for nothing.
+build/spice/kit.spice: FORCE
+	@mkdir -p $(@D)
+	@echo '.lib "$(KIT_LIBRARY)" tt' > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; echo "wrote $@"; fi
+
+build/spice/cfta_levels.spice: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py layout/devices.json \
+                               $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.cells --levels $(RECORD) $@
+
 # LAYOUT
-build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/place_route.tcl layout/devices.json
+# Magic without its rc file reports an unknown command, so the file is checked first.
+magicrc:
+	@test -f $(MAGICRC) || { echo "make: the kit's Magic start-up file $(MAGICRC) is missing" >&2; exit 1; }
+
+build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/place_route.tcl layout/devices.json \
+                 | magicrc
 	mkdir -p build/gds
 	CELL=$* NETLIST=$< OUT=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell.tcl </dev/null
 
@@ -65,4 +95,4 @@ signoff: cells
 	signoff run signoff/biquad.toml
 
 clean:
-	rm -rf build/netlist build/xschem build/gds build/signoff build/tables
+	rm -rf build/netlist build/xschem build/gds build/signoff build/tables build/spice

@@ -3,49 +3,52 @@
 .param vdd_level={vdd}
 
 * standalone runs take the kit models and the schematic netlists; signoff replaces both
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/kit.spice
 .include build/xschem/cfta1.spice
 .include build/xschem/cfta2.spice
+
+* levels, bias current and IS code of the sizing record (ophel_sizer.cells --levels)
+.include build/spice/cfta_levels.spice
 
 * SUPPLIES AND REFERENCES
 vdd1 vdd1 0 {vdd_level}
 vdd2 vdd2 0 {vdd_level}
-vvcm vcm 0 0.9 ac 0
-vvref vref 0 1.0
-iib1 vdd1 ibias1 3.5u
-iib2 vdd2 ibias2 3.5u
+vvcm vcm 0 {vcm_level} ac 0
+vvref vref 0 {vref_level}
+iib1 vdd1 ibias1 {ibias_level}
+iib2 vdd2 ibias2 {ibias_level}
 
-* IS code 8, the 1 MHz setting
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 {vdd_level}
-vc4 c4 0 0
+* IS CODE
+vc0 c0 0 {is_code0*vdd_level}
+vc1 c1 0 {is_code1*vdd_level}
+vc2 c2 0 {is_code2*vdd_level}
+vc3 c3 0 {is_code3*vdd_level}
+vc4 c4 0 {is_code4*vdd_level}
 
 * CFTA1, lossless
 xdut1 vdd1 0 ibias1 vcm vref f1 z1 xn1 xp_lp1 xp_br1 xp_ap1 c0 c1 c2 c3 c4 cfta1
 iif1 0 f1 0 ac 0
 istep1 0 f1 0 pulse(0 1u 50n 1n 1n 1 2)
 cin1 f1 0 1e-18
-vz1 z1 0 1.0 ac 0
-vxn1 xn1 0 0.9
-vxp_lp1 xp_lp1 0 0.9
-vxp_br1 xp_br1 0 0.9
-vxp_ap1 xp_ap1 0 0.9
+vz1 z1 0 {vref_level} ac 0
+vxn1 xn1 0 {vcm_level}
+vxp_lp1 xp_lp1 0 {vcm_level}
+vxp_br1 xp_br1 0 {vcm_level}
+vxp_ap1 xp_ap1 0 {vcm_level}
 
 * CFTA2, lossy
 xdut2 vdd2 0 ibias2 vcm vref f2 z2 zc_hp2 zc_br2 zc_ap2 xp2 xn2 xp_bp2 xn_ap2 c0 c1 c2 c3 c4 cfta2
 iif2 0 f2 0 ac 0
 istep2 0 f2 0 pulse(0 1u 50n 1n 1n 1 2)
 cin2 f2 0 1e-18
-vz2 z2 0 1.0 ac 0
-vzc_hp2 zc_hp2 0 0.9
-vzc_br2 zc_br2 0 0.9
-vzc_ap2 zc_ap2 0 0.9
-vxp2 xp2 0 0.9
-vxn2 xn2 0 0.9
-vxp_bp2 xp_bp2 0 0.9
-vxn_ap2 xn_ap2 0 0.9
+vz2 z2 0 {vref_level} ac 0
+vzc_hp2 zc_hp2 0 {vcm_level}
+vzc_br2 zc_br2 0 {vcm_level}
+vzc_ap2 zc_ap2 0 {vcm_level}
+vxp2 xp2 0 {vcm_level}
+vxn2 xn2 0 {vcm_level}
+vxp_bp2 xp_bp2 0 {vcm_level}
+vxn_ap2 xn_ap2 0 {vcm_level}
 
 * REPLICAS FOR SATURATION VOLTAGES
 * Each replica sees the bias of one DUT device through voltage copies, so its vdsat
@@ -141,8 +144,8 @@ let fc2_mhz = t2_fc / 1e6
 print pm1_deg pm2_deg fc1_mhz fc2_mhz
 
 * maximum source capacitance at f
-alter cin1 = 0.5p
-alter cin2 = 0.5p
+alter cin1 = cin_max
+alter cin2 = cin_max
 ac dec 40 1e4 1e10
 let u1 = v(f1) / (1 - v(f1))
 let u2 = v(f2) / (1 - v(f2))
@@ -177,83 +180,42 @@ let step1_overshoot_pct = 100 * (zt1_pk - zt1_end) / zt1_end
 let step2_overshoot_pct = 100 * (zt2_pk - zt2_end) / zt2_end
 print step1_overshoot_pct step2_overshoot_pct
 
-* HEADROOM at the 5 uA peak output, both signs
+* HEADROOM at the 5 uA peak output, both signs, for each cell in turn
 * z is stepped by 5 uA/Gm and corrected once with the measured current, because a
 * DC sweep of this netlist needs gmin stepping at every point and is far slower.
 * Values are carried between operating points in variables, since each op is a new plot.
-let dz = 5e-6 / $gm1_val
-let zv = 1.0 + dz
-alter vz1 dc = $&zv
-set dz_val = $&dz
-op
-let dz = $dz_val * 5e-6 / abs(i(vxp_lp1))
-let zv = 1.0 + dz
-alter vz1 dc = $&zv
-op
-let out = i(vxp_lp1) * 1e6
-let tail = v(xdut1.sa3) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
-let drain = v(xdut1.da) - v(xdut1.sa3) - @m.xrp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-set iout1_hi = $&out
-set tail1_hi = $&tail
-set drain1_hi = $&drain
-let dz = -5e-6 / $gm1_val
-let zv = 1.0 + dz
-alter vz1 dc = $&zv
-set dz_val = $&dz
-op
-let dz = $dz_val * 5e-6 / abs(i(vxp_lp1))
-let zv = 1.0 + dz
-alter vz1 dc = $&zv
-op
-let out = i(vxp_lp1) * 1e6
-let tail = v(xdut1.sa3) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
-let drain = v(xdut1.da) - v(xdut1.sa3) - @m.xrp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-set iout1_lo = $&out
-set tail1_lo = $&tail
-set drain1_lo = $&drain
-alter vz1 dc = 1.0
-let iout1_hi_ua = $iout1_hi
-let iout1_lo_ua = $iout1_lo
-let tail1_margin_v = ($tail1_hi + $tail1_lo - abs($tail1_hi - $tail1_lo)) / 2
-let drain1_margin_v = ($drain1_hi + $drain1_lo - abs($drain1_hi - $drain1_lo)) / 2
-print iout1_hi_ua iout1_lo_ua tail1_margin_v drain1_margin_v
+set probes = ( vxp_lp1 vxp2 )
+set gains = ( $gm1_val $gm2_val )
+set sides = ( hi lo )
+set signs = ( 1 -1 )
+foreach n 1 2
+  set probe = $probes[$n]
+  foreach k 1 2
+    set side = $sides[$k]
+    let dz = $signs[$k] * 5e-6 / $gains[$n]
+    let zv = vref_level + dz
+    alter vz{$n} dc = $&zv
+    set dz_val = $&dz
+    op
+    let dz = $dz_val * 5e-6 / abs(i($probe))
+    let zv = vref_level + dz
+    alter vz{$n} dc = $&zv
+    op
+    let out = i($probe) * 1e6
+    let tail = v(xdut{$n}.sa3) - @m.xrt{$n}.msky130_fd_pr__nfet_01v8[vdsat]
+    let drain = v(xdut{$n}.da) - v(xdut{$n}.sa3) - @m.xrp{$n}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    set iout_{$side} = $&out
+    set tail_{$side} = $&tail
+    set drain_{$side} = $&drain
+  end
+  alter vz{$n} dc = vref_level
+  let iout{$n}_hi_ua = $iout_hi
+  let iout{$n}_lo_ua = $iout_lo
+  let tail{$n}_margin_v = ($tail_hi + $tail_lo - abs($tail_hi - $tail_lo)) / 2
+  let drain{$n}_margin_v = ($drain_hi + $drain_lo - abs($drain_hi - $drain_lo)) / 2
+  print iout{$n}_hi_ua iout{$n}_lo_ua tail{$n}_margin_v drain{$n}_margin_v
+end
 
-let dz = 5e-6 / $gm2_val
-let zv = 1.0 + dz
-alter vz2 dc = $&zv
-set dz_val = $&dz
-op
-let dz = $dz_val * 5e-6 / abs(i(vxp2))
-let zv = 1.0 + dz
-alter vz2 dc = $&zv
-op
-let out = i(vxp2) * 1e6
-let tail = v(xdut2.sa3) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
-let drain = v(xdut2.da) - v(xdut2.sa3) - @m.xrp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-set iout2_hi = $&out
-set tail2_hi = $&tail
-set drain2_hi = $&drain
-let dz = -5e-6 / $gm2_val
-let zv = 1.0 + dz
-alter vz2 dc = $&zv
-set dz_val = $&dz
-op
-let dz = $dz_val * 5e-6 / abs(i(vxp2))
-let zv = 1.0 + dz
-alter vz2 dc = $&zv
-op
-let out = i(vxp2) * 1e6
-let tail = v(xdut2.sa3) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
-let drain = v(xdut2.da) - v(xdut2.sa3) - @m.xrp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-set iout2_lo = $&out
-set tail2_lo = $&tail
-set drain2_lo = $&drain
-alter vz2 dc = 1.0
-let iout2_hi_ua = $iout2_hi
-let iout2_lo_ua = $iout2_lo
-let tail2_margin_v = ($tail2_hi + $tail2_lo - abs($tail2_hi - $tail2_lo)) / 2
-let drain2_margin_v = ($drain2_hi + $drain2_lo - abs($drain2_hi - $drain2_lo)) / 2
-print iout2_hi_ua iout2_lo_ua tail2_margin_v drain2_margin_v
-
+echo ophel-sizer: deck done
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, and row 15 is a weakness of the first look-up.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, and rows 16 and 17 come from the first review of the CFTA cells.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ A design review of the plan came before any design work, and a second reading of
    * - 12
      - The follower loop ignores the source capacitance at ``in``. With two high-impedance nodes a loop tuned for an ideal source rings with a real one.
      - serious
-     - The maximum source capacitance at ``in`` is 0.5 pF. An RC zero at the amplifier output (Rz with a 2 pF MOS capacitor) and a fixed 0.1 pF at f keep the loop stable from 0 to 0.5 pF. A larger source must be buffered before ``in``.
+     - The maximum source capacitance at ``in`` is 0.5 pF. An RC zero at the amplifier output (Rz and the MOS capacitor of the ZC-CFTA cells note, Block diagram) and a small fixed capacitor at f keep the loop stable from 0 to 0.5 pF. A larger source must be buffered before ``in``.
      - Own rows ``follower1_pm``, ``follower1_pm_cmax``, ``follower2_pm`` and ``follower2_pm_cmax`` (at least 45 degrees at every corner on the extracted cells) and the step overshoot figures of the ``cfta`` bench.
    * - 13
      - The plan sizes every device from current density at a given gm/ID, with no width in the tables. The kit's models are binned in W, so at gm/ID = 10, L = 1 um, VDS = 0.6 V, VSB = 0 and tt the current density of nfet_01v8_lvt at W = 0.42 um (the pair finger of the first cut) is about 20 % below the W = 5 um table, and the VGS of pfet_01v8 at W = 0.42 um is about 0.1 V lower (width study of ``make tables-doc`` on the tables of commit 47b714e).
@@ -87,3 +87,13 @@ A design review of the plan came before any design work, and a second reading of
      - moderate
      - The look-up takes L only at the table's own lengths and refuses any other, and the sizing picks its lengths from that list. VDS and VSB are still interpolated.
      - ``tests/test_tables.py``: a length between two table lengths is refused, and a direct run at the shortest table length of each device, at VDS and VSB between grid values.
+   * - 16
+     - The cell netlist check took a poly resistor of l 0.50 um that the kit generator draws with a body 0.16 um shorter, 0.34 um, below the 0.35 um poly rule (P+ poly.1a), so a record could pass every netlist check and fail DRC.
+     - moderate
+     - One device file (``layout/devices.json``) gives every model's least size and size step to the netlist check and to the layout generator. The resistors start at l 0.51 um on a 0.01 um step, because an odd 5 nm length is drawn 5 nm long and would fail LVS.
+     - ``tests/test_device_limits.py``: both checks refuse l 0.50 um and every off-grid size with the same message, and one Magic run draws both resistors at their least length with no DRC error.
+   * - 17
+     - The follower holds f about 26 mV below ``vcm`` at tt on the schematic netlist, the systematic offset of its error amplifier.
+     - minor
+     - None yet, because no row of the specification bounds it and f is a current input. The sizing tool sizes the error amplifier and will take the offset into its budget.
+     - ``test_follower_holds_f_at_vcm`` in ``tests/test_cfta_bench.py``, a listed miss.

@@ -18,13 +18,13 @@ proc cellnet::read_models {path} {
         error "$path: not JSON ($entries)"
     }
     dict for {model entry} $entries {
-        foreach key {class row pins w_min l_min} {
+        foreach key {class row pins w_min l_min step} {
             if {![dict exists $entry $key]} {
                 error "$path: $model: $key missing"
             }
         }
         dict set models $model [list [dict get $entry class] [dict get $entry row] [dict get $entry pins] \
-            [dict get $entry w_min] [dict get $entry l_min]]
+            [dict get $entry w_min] [dict get $entry l_min] [dict get $entry step]]
     }
 }
 
@@ -124,11 +124,15 @@ proc cellnet::read {path} {
         if {![dict exists $models $model]} {
             fail "$where.model" "'$model' is not a model this generator draws"
         }
-        lassign [dict get $models $model] class kind pins w_min l_min
+        lassign [dict get $models $model] class kind pins w_min l_min step
         foreach {field least} [list w $w_min l $l_min] {
             set value [number [need $device $field "$where.$field"] "$where.$field"]
             if {$value < $least - 1e-9} {
                 fail "$where.$field" "$value um is below the $model minimum of $least um"
+            }
+            set steps [expr {$value / $step}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                fail "$where.$field" "$value um is off the $step um grid of $model"
             }
         }
         if {$class eq "res" && abs([dict get $device w] - $w_min) > 1e-9} {

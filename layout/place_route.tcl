@@ -144,13 +144,7 @@ proc layout::generate_devices {} {
                 fail "$where.$field" "[dict get $record $field] um is off the 0.005 um grid"
             }
         }
-        set params [list w [dict get $record w] l [dict get $record l] guard 0]
-        if {$class eq "mos"} {
-            # botc 0 drops the lower gate strap so that source and drain
-            # spurs can leave the device downwards.
-            lappend params nf 1 botc 0
-        }
-
+        set params [device_params $record $class]
         set merged [dict merge [sky130::${model}_defaults] $params]
         if {[catch {sky130::${model}_check $merged} checked]} {
             fail $where "the generator refuses these values ($checked)"
@@ -188,6 +182,17 @@ proc layout::generate_devices {} {
         lappend devices $name
         incr index
     }
+}
+
+# Kit generator parameters of one device record
+proc layout::device_params {record class} {
+    set params [list w [dict get $record w] l [dict get $record l] guard 0]
+    if {$class eq "mos"} {
+        # botc 0 drops the lower gate strap so that source and drain
+        # spurs can leave the device downwards.
+        lappend params nf 1 botc 0
+    }
+    return $params
 }
 
 # Size and terminals {pin dx via patch dir anchor} of one device cell

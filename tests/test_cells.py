@@ -1,5 +1,7 @@
 import copy
 import json
+import math
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -95,7 +97,7 @@ def test_missing_follower_field_names_it():
 def test_missing_section_names_it():
     broken = record()
     del broken["bias"]
-    with pytest.raises(cells.RecordError, match=r"rec\.json: bias\.unit_n: missing"):
+    with pytest.raises(cells.RecordError, match=r"rec\.json: bias: missing"):
         cells.build(broken, "cfta1", "rec.json")
 
 
@@ -126,9 +128,17 @@ def test_bias_not_whole_units():
 
 
 def test_size_below_the_model_minimum_names_the_device():
+    cell = cells.build(record(), "cfta1", "rec.json")
+    cell["devices"][[d["name"] for d in cell["devices"]].index("MDL0")]["l"] = 0.1
+    with pytest.raises(cellnet.CellNetError, match=r"\(MDL0\)\.l: 0\.1 um is below the sky130_fd_pr__nfet_01v8_lvt minimum"):
+        cellnet.validate(cell, "rec.json")
+
+
+def test_size_below_the_model_minimum_names_the_field():
     broken = record()
     broken["transconductor"]["pair"]["l"] = 0.1
-    with pytest.raises(cellnet.CellNetError, match=r"\(MDL0\)\.l: 0\.1 um is below the sky130_fd_pr__nfet_01v8_lvt minimum"):
+    with pytest.raises(cells.RecordError, match=r"rec\.json: transconductor\.pair\.l: 0\.1 um is below the "
+                                                r"sky130_fd_pr__nfet_01v8_lvt minimum"):
         cells.build(broken, "cfta1", "rec.json")
 
 
@@ -153,6 +163,167 @@ def test_command_fails_on_bad_record(tmp_path, capsys):
     assert cells.main([str(path), "cfta1", str(tmp_path / "out.json")]) == 1
     assert "logic" in capsys.readouterr().err
     assert not (tmp_path / "out.json").exists()
+
+
+# RECORD LIMITS
+
+def with_field(path, value, base=None):
+    changed = copy.deepcopy(base or record())
+    *parents, leaf = path.split(".")
+    table = changed
+    for key in parents:
+        table = table[key]
+    if value is None:
+        del table[leaf]
+    else:
+        table[leaf] = value
+    return changed
+
+
+def refused(changed, path):
+    with pytest.raises(cells.RecordError, match=rf"(?m)^rec\.json: {re.escape(path)}: "):
+        cells.build(changed, "cfta1", "rec.json")
+    with pytest.raises(cells.RecordError, match=rf"(?m)^rec\.json: {re.escape(path)}: "):
+        cells.levels_include(changed, "rec.json")
+
+
+def accepted(changed):
+    for name in ("cfta1", "cfta2"):
+        cells.build(changed, name, "rec.json")
+    cells.levels_include(changed, "rec.json")
+
+
+@pytest.mark.parametrize("value", [0, -3.5, math.nan, "3.5"])
+def test_bias_current_must_be_positive(value):
+    refused(with_field("bias.ibias_ua", value), "bias.ibias_ua")
+
+
+def test_missing_leaf_names_it():
+    with pytest.raises(cells.RecordError, match=r"^rec\.json: transconductor\.pair\.w: missing$"):
+        cells.build(with_field("transconductor.pair.w", None), "cfta1", "rec.json")
+
+
+def model(name):
+    return cellnet.MODELS["sky130_fd_pr__" + name]
+
+
+PAIR = model("nfet_01v8_lvt")
+RESISTOR = model("res_xhigh_po_0p35")
+
+# field, a value just past the limit, a value just inside it
+LIMITS = [
+    ("bias.ibias_ua", 0.0, 0.875),
+    ("bias.ibias_ua", 3.501, 4.375),
+    ("bias.unit_n.current_ua", 0.0, None),
+    ("bias.unit_p.current_ua", 0.874, 0.875),
+    ("levels.vcm", -0.001, 0.0),
+    ("levels.vcm", 1.801, 1.8),
+    ("levels.vref", -0.001, 0.0),
+    ("levels.vref", 1.801, 1.8),
+    ("levels.cin_max_pf", 0.0, 0.001),
+    ("transconductor.code_1mhz", 0, 1),
+    ("transconductor.code_1mhz", 32, 31),
+    ("transconductor.code_1mhz", 8.0, 8),
+    ("transconductor.groups", [1, 2, 4, 8, 15], [1, 2, 4, 8, 16]),
+    ("transconductor.groups", [1, 2, 4, 8], [1, 2, 4, 8, 16]),
+    ("transconductor.pair.w", PAIR[1] - PAIR[3], PAIR[1]),
+    ("transconductor.pair.w", PAIR[1] + PAIR[3] / 2, PAIR[1] + PAIR[3]),
+    ("transconductor.pair.l", PAIR[2] - PAIR[3], PAIR[2]),
+    ("transconductor.pair.fingers_per_side", 3, 2),
+    ("transconductor.degeneration.l", RESISTOR[2] - RESISTOR[3], RESISTOR[2]),
+    ("transconductor.degeneration.l", 14.7 + RESISTOR[3] / 2, 14.7 + RESISTOR[3]),
+    ("transconductor.degeneration.model", "nfet_01v8", "res_high_po_0p35"),
+    ("bias.unit_n.model", "pfet_01v8", "nfet_01v8_lvt"),
+    ("logic.p.model", "nokit_pfet", "pfet_01v8"),
+    ("follower.ib_units", 0, 1),
+    ("follower.ib_units", True, 2),
+    ("follower.amp.tail_units", 0, 1),
+    ("follower.compensation.cc.count", 0, 1),
+    ("follower.copies_per_diode", 0, 1),
+    ("transconductor.units_per_pair_row", 0, 1),
+    ("transconductor.units_per_tail_row", 0, 1),
+]
+
+
+@pytest.mark.parametrize("path, past, inside", LIMITS, ids=[f"{p}={v!r}" for p, v, _ in LIMITS])
+def test_limit(path, past, inside):
+    refused(with_field(path, past), path)
+    if inside is not None:
+        accepted(with_field(path, inside))
+
+
+def test_unit_currents_move_together():
+    changed = with_field("bias.unit_n.current_ua", 3.5)
+    refused(changed, "bias.unit_p.current_ua")
+    changed = with_field("bias.unit_p.current_ua", 3.5, changed)
+    accepted(changed)
+    cell = cells.build(changed, "cfta1")
+    assert [d["name"] for d in cell["devices"] if d["name"].startswith("MNB")] == ["MNB0"]
+
+
+def test_every_bad_field_is_named():
+    changed = with_field("transconductor.code_1mhz", 32, with_field("bias.ibias_ua", 0))
+    with pytest.raises(cells.RecordError) as error:
+        cells.build(changed, "cfta1", "rec.json")
+    assert re.findall(r"(?m)^rec\.json: (\S+):", str(error.value)) == ["bias.ibias_ua", "transconductor.code_1mhz"]
+
+
+def test_a_field_that_nothing_reads_is_refused():
+    refused(with_field("transconductor.tail_units_per_side", 1), "transconductor.tail_units_per_side")
+    refused(with_field("bias.ibias_uA", 3.5), "bias.ibias_uA")
+
+
+def test_output_named_twice():
+    changed = record()
+    changed["cells"]["cfta2"]["zc"].append("xp")
+    with pytest.raises(cells.RecordError, match=r"cells\.cfta2: the output xp is repeated"):
+        cells.build(changed, "cfta1", "rec.json")
+
+
+# BENCH LEVELS
+
+def params(text):
+    return dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", text))
+
+
+def test_levels_follow_the_record():
+    changed = record()
+    changed["levels"] = {"vcm": 0.85, "vref": 1.1, "cin_max_pf": 0.3}
+    changed["bias"]["ibias_ua"] = 4.375
+    changed["transconductor"]["code_1mhz"] = 0b10101
+    text = cells.levels_include(changed)
+    assert params(text) == {"vcm_level": "0.85", "vref_level": "1.1", "ibias_level": "4.375u",
+                            "is_code0": "1", "is_code1": "0", "is_code2": "1", "is_code3": "0", "is_code4": "1",
+                            "cin_max": "0.3p"}
+    assert re.findall(r"(?m)^\.csparam (\w+)=\{(\w+)\}$", text) == [("vref_level", "vref_level"),
+                                                                     ("cin_max", "cin_max")]
+
+
+def test_levels_of_the_record():
+    text = cells.levels_include(record())
+    assert text.startswith(".param ")
+    assert all(line.startswith((".param ", ".csparam ")) for line in text.splitlines())
+    assert [params(text)[f"is_code{k}"] for k in range(5)] == ["0", "0", "0", "1", "0"]
+
+
+def test_ibias_sets_the_bias_diodes():
+    cell = cells.build(with_field("bias.ibias_ua", 4.375), "cfta1")
+    assert sum(d["name"].startswith("MNB") for d in cell["devices"]) == 5
+
+
+def test_levels_command(tmp_path, capsys):
+    out = tmp_path / "spice" / "cfta_levels.spice"
+    assert cells.main(["--levels", str(RECORD), str(out)]) == 0
+    assert out.read_text() == cells.levels_include(record(), str(RECORD))
+
+
+def test_levels_command_fails_on_bad_record(tmp_path, capsys):
+    path = tmp_path / "rec.json"
+    path.write_text(json.dumps(with_field("levels.vref", 1.9)))
+    out = tmp_path / "cfta_levels.spice"
+    assert cells.main(["--levels", str(path), str(out)]) == 1
+    assert "levels.vref: 1.9 is not a level between 0 and 1.8 V" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # MODEL BINS

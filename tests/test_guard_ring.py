@@ -1,6 +1,5 @@
 import importlib.util
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -9,12 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from ophel_sizer import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "layout" / "guard_ring_check.py"
 CASES = ROOT / "tests" / "cases" / "guard_ring"
 PAIR = CASES / "pair.json"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+MAGICRC = spice.find_kit().root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 REAL_GDS = ROOT / "build" / "gds" / "cfta1.gds"
 REAL_NETLIST = ROOT / "build" / "netlist" / "cfta1.json"
 
@@ -472,12 +472,8 @@ def test_exception_inside_check_fails(tmp_path, monkeypatch, capsys):
 
 
 # REAL CELL
-@pytest.mark.xfail(
-    not (REAL_GDS.is_file() and REAL_NETLIST.is_file()),
-    reason="build/gds/cfta1.gds and build/netlist/cfta1.json are not built yet",
-    strict=False,
-)
+# A cell that was not built fails here, so that this file never passes with nothing checked.
 def test_cfta1_pair_is_guarded():
-    assert REAL_GDS.is_file(), f"{REAL_GDS} is missing, run the layout generator first"
-    assert REAL_NETLIST.is_file(), f"{REAL_NETLIST} is missing, run the layout generator first"
+    assert REAL_GDS.is_file(), f"{REAL_GDS} is missing: run make first"
+    assert REAL_NETLIST.is_file(), f"{REAL_NETLIST} is missing: run make first"
     assert_pass(REAL_GDS, REAL_NETLIST)

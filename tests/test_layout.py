@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ophel_sizer import spice
+
 
 def project_root():
     for folder in Path(__file__).resolve().parents:
@@ -17,7 +19,7 @@ def project_root():
 ROOT = project_root()
 LAYOUT = ROOT / "layout"
 TOY = ROOT / "tests" / "cases" / "toy_ota.json"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+MAGICRC = spice.find_kit().root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
 def build(netlist, out, cell="toy_ota"):

@@ -148,10 +148,10 @@ def test_gate_only_ports_are_inputs():
 
 def test_sizes_come_from_the_record():
     cell = toy()
-    cell["devices"][1]["w"] = 1.234
+    cell["devices"][1]["w"] = 1.235
     cell["devices"][1]["l"] = 0.615
     text = schematic.generate(cell)
-    assert "{name=M1A W=1.234 L=0.615 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}" in text
+    assert "{name=M1A W=1.235 L=0.615 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}" in text
     assert "{name=RB L=10 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}" in text
 
 
@@ -196,10 +196,10 @@ def test_bus_range_net_fails():
 
 def test_resistor_width_must_be_the_symbol_width():
     cell = toy()
-    cell["devices"][9]["w"] = 0.3503
+    cell["devices"][9]["w"] = 0.35
     schematic.generate(cell)
-    cell["devices"][9]["w"] = 0.3504
-    with pytest.raises(SchematicError, match=r"devices\[9\] \(RB\)\.w"):
+    cell["devices"][9]["w"] = 0.3503
+    with pytest.raises(cellnet.CellNetError, match=r"devices\[9\] \(RB\)\.w: 0.3503 um"):
         schematic.generate(cell)
 
 

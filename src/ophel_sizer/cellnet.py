@@ -1,6 +1,7 @@
 """Cell netlists: the device list that the schematic and layout generators share."""
 
 import json
+import re
 import tempfile
 from pathlib import Path
 
@@ -12,8 +13,8 @@ DEVICES = Path(__file__).resolve().parents[2] / "layout" / "devices.json"
 
 
 def read_models(path=DEVICES):
-    """model name: (pins, least w, least l), from the file that the layout generator reads too."""
-    return {model: (tuple(entry["pins"]), entry["w_min"], entry["l_min"])
+    """model name: (pins, least w, least l, size step), from the file that the layout generator reads too."""
+    return {model: (tuple(entry["pins"]), entry["w_min"], entry["l_min"], entry["step"])
             for model, entry in json.loads(Path(path).read_text()).items()}
 
 
@@ -60,19 +61,25 @@ def validate(cell, source="<cell>"):
         if not name:
             _fail(source, f"{where}.name", "missing")
         where = f"devices[{i}] ({name})"
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            _fail(source, f"{where}.name", f"{name!r} is not a usable instance name")
         if name in names:
             _fail(source, f"{where}.name", "repeated")
         names.add(name)
         model = device.get("model")
         if model not in MODELS:
             _fail(source, f"{where}.model", f"{model!r} is not a model this project draws")
-        pins, w_min, l_min = MODELS[model]
+        pins, w_min, l_min, step = MODELS[model]
         for field, least in (("w", w_min), ("l", l_min)):
             value = device.get(field)
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 _fail(source, f"{where}.{field}", f"{value!r} is not a number")
             if value < least - 1e-9:
                 _fail(source, f"{where}.{field}", f"{value} um is below the {model} minimum of {least} um")
+            if abs(value / step - round(value / step)) > 1e-6:
+                _fail(source, f"{where}.{field}", f"{value} um is off the {step} um grid of {model}")
+        if pins == RES_PINS and abs(device["w"] - w_min) > 1e-9:
+            _fail(source, f"{where}.w", f"{device['w']} um, but {model} is drawn only at w {w_min} um")
         given = device.get("pins", {})
         if set(given) != set(pins):
             _fail(source, f"{where}.pins", f"needs exactly {', '.join(pins)}, has {', '.join(sorted(given))}")

@@ -1,12 +1,18 @@
 """Device lists of the ZC-CFTA cells, built from the sizing record."""
 
 import json
+import math
+import re
 import sys
 from pathlib import Path
 
 from ophel_sizer import cellnet
 
 PREFIX = "sky130_fd_pr__"
+SUPPLY = 1.8  # V, nominal
+CODE_BITS = 5
+FIXED_PORTS = ("vdd", "vss", "ibias", "vcm", "vref", "f", "z")
+NET = re.compile(r"[a-z][a-z0-9_]*")
 
 
 class RecordError(ValueError):
@@ -39,7 +45,9 @@ class Builder:
         self.devices.append(device)
 
     def res(self, name, size, p, n, row):
-        self.devices.append({"name": name, "model": PREFIX + size["model"], "w": 0.35, "l": size["l"],
+        model = PREFIX + size["model"]
+        width = cellnet.MODELS[model][1]  # the 0p35 resistors have one width
+        self.devices.append({"name": name, "model": model, "w": width, "l": size["l"],
                              "pins": {"p": p, "n": n, "b": "vss"}, "row": row})
 
 
@@ -52,10 +60,223 @@ def field(record, path, source):
     return value
 
 
-def whole(value, path, source):
-    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-        raise RecordError(f"{source}: {path}: {value!r} is not a whole number of units")
-    return value
+# RECORD CHECK
+# Every field of the record has a check below, and a field without one is refused, so the
+# record holds nothing that the cells or the bench levels do not read.
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def optional(check):
+    check.optional = True
+    return check
+
+
+def walk(value, shape, path, problems):
+    if callable(shape):
+        shape(value, path, problems)
+        return
+    if not isinstance(value, dict):
+        problems.append(f"{path or 'record'}: must be a table of {', '.join(shape)}")
+        return
+    for key, inner in shape.items():
+        where = f"{path}.{key}" if path else key
+        if key in value:
+            walk(value[key], inner, where, problems)
+        elif not getattr(inner, "optional", False):
+            problems.append(f"{where}: missing")
+    for key in value:
+        if key not in shape:
+            problems.append(f"{path + '.' if path else ''}{key}: not a field of the record")
+
+
+@optional
+def note(value, path, problems):
+    if not isinstance(value, str) or not value.strip():
+        problems.append(f"{path}: must be a line of text")
+
+
+def positive(unit):
+    def check(value, path, problems):
+        if not is_number(value) or value <= 0:
+            problems.append(f"{path}: {value!r} is not a positive number of {unit}")
+    return check
+
+
+def level(value, path, problems):
+    if not is_number(value) or not 0 <= value <= SUPPLY:
+        problems.append(f"{path}: {value!r} is not a level between 0 and {SUPPLY} V")
+
+
+def units(value, path, problems):
+    if not is_whole(value) or value < 1:
+        problems.append(f"{path}: {value!r} is not a whole number of units")
+
+
+def code(value, path, problems):
+    top = 2 ** CODE_BITS - 1
+    if not is_whole(value) or not 1 <= value <= top:
+        problems.append(f"{path}: {value!r} is not an IS code between 1 and {top}")
+
+
+def binary_groups(value, path, problems):
+    weights = [2 ** k for k in range(CODE_BITS)]
+    if not isinstance(value, list) or not all(is_whole(size) for size in value) or value != weights:
+        problems.append(f"{path}: {value!r} is not {weights}, the weights of the {CODE_BITS} IS code bits")
+
+
+def abba(value, path, problems):
+    if not is_whole(value) or value != 2:
+        problems.append(f"{path}: ABBA units need 2, not {value!r}")
+
+
+def kind_of(model):
+    full = PREFIX + model if isinstance(model, str) else None
+    if full not in cellnet.MODELS:
+        return None
+    if cellnet.MODELS[full][0] != cellnet.MOS_PINS:
+        return "resistor"
+    return model[:4] if model.startswith(("nfet", "pfet")) else None
+
+
+def length(value, path, problems):
+    if not is_number(value) or value <= 0:
+        problems.append(f"{path}: {value!r} is not a positive size in um")
+
+
+def size(kind, **extra):
+    """A device size: the model, w (not for the fixed-width resistors) and l, and any extra fields."""
+    dimensions = ("l",) if kind == "resistor" else ("w", "l")
+
+    def model(value, path, problems):
+        if kind_of(value) != kind:
+            problems.append(f"{path}: {value!r} is not one of the {kind} models this project draws")
+
+    def check(value, path, problems):
+        before = len(problems)
+        walk(value, {"model": model, **{d: length for d in dimensions}, **extra}, path, problems)
+        if len(problems) > before:
+            return
+        full = PREFIX + value["model"]
+        _, w_min, l_min, step = cellnet.MODELS[full]
+        for d, least in (("w", w_min), ("l", l_min)):
+            if d not in dimensions:
+                continue
+            if abs(value[d] / step - round(value[d] / step)) > 1e-6:
+                problems.append(f"{path}.{d}: {value[d]} um is off the {step} um grid of {full}")
+            elif value[d] < least - 1e-9:
+                problems.append(f"{path}.{d}: {value[d]} um is below the {full} minimum of {least} um")
+    return check
+
+
+def net_names(value, path, problems):
+    if not isinstance(value, list):
+        problems.append(f"{path}: must be a list of net names")
+        return
+    for i, name in enumerate(value):
+        if not isinstance(name, str) or not NET.fullmatch(name):
+            problems.append(f"{path}[{i}]: {name!r} is not a net name")
+
+
+def output_list(value, path, problems):
+    if not isinstance(value, list) or not value:
+        problems.append(f"{path}: must be a list of [net, sign] pairs")
+        return
+    for i, entry in enumerate(value):
+        if not isinstance(entry, list) or len(entry) != 2:
+            problems.append(f"{path}[{i}]: {entry!r} is not a [net, sign] pair")
+            continue
+        name, sign = entry
+        if not isinstance(name, str) or not NET.fullmatch(name):
+            problems.append(f"{path}[{i}]: {name!r} is not a net name")
+        if sign not in ("+", "-"):
+            problems.append(f"{path}[{i}]: sign {sign!r} is not + or -")
+
+
+CELL_FIELDS = {"about": note, "zc": net_names, "outputs": output_list}
+
+
+def cell_table(value, path, problems):
+    if not isinstance(value, dict) or not value:
+        problems.append(f"{path}: must be a table of cells")
+        return
+    for name, entry in value.items():
+        where = f"{path}.{name}"
+        before = len(problems)
+        walk(entry, CELL_FIELDS, where, problems)
+        if len(problems) > before:
+            continue
+        names = entry["zc"] + [out for out, _ in entry["outputs"]]
+        for net in sorted({net for net in names if names.count(net) > 1 or net in FIXED_PORTS}):
+            problems.append(f"{where}: the output {net} is repeated or is a fixed port")
+
+
+RECORD_FIELDS = {
+    "status": note,
+    "levels": {"vcm": level, "vref": level, "cin_max_pf": positive("pF")},
+    "bias": {
+        "ibias_ua": positive("uA"),
+        "unit_n": size("nfet", current_ua=positive("uA")),
+        "unit_p": size("pfet", current_ua=positive("uA")),
+        "cascode_bias_n": size("nfet"),
+        "cascode_bias_p": size("pfet"),
+    },
+    "follower": {
+        "ib_units": units,
+        "input": size("nfet"),
+        "input_cascode": size("nfet"),
+        "mirror_p": size("pfet"),
+        "mirror_p_cascode": size("pfet"),
+        "sink_cascode": size("nfet"),
+        "copies_per_diode": units,
+        "amp": {"tail_units": units, "pair": size("nfet"), "load": size("pfet")},
+        "compensation": {"cc": size("nfet", count=units), "cf": size("nfet"), "rz": size("resistor")},
+    },
+    "transconductor": {
+        "groups": binary_groups,
+        "code_1mhz": code,
+        "pair": size("nfet", fingers_per_side=abba),
+        "degeneration": size("resistor"),
+        "load_p": size("pfet"),
+        "load_p_cascode": size("pfet"),
+        "mirror_n": size("nfet"),
+        "mirror_n_cascode": size("nfet"),
+        "units_per_pair_row": units,
+        "units_per_tail_row": units,
+    },
+    "logic": {"n": size("nfet"), "p": size("pfet"), "park_n": size("nfet"), "park_p": size("pfet")},
+    "cells": cell_table,
+}
+
+
+def bias_currents(record, problems):
+    bias = record["bias"]
+    unit = bias["unit_n"]["current_ua"]
+    count = bias["ibias_ua"] / unit
+    if abs(count - round(count)) > 1e-6:
+        problems.append(f"bias.ibias_ua: {bias['ibias_ua']} uA is not a whole number of NMOS bias units "
+                        f"of {unit} uA")
+
+    # each PMOS unit carries the current of one NMOS unit
+    if abs(bias["unit_p"]["current_ua"] - unit) > 1e-9 * unit:
+        problems.append(f"bias.unit_p.current_ua: {bias['unit_p']['current_ua']} uA differs from "
+                        f"bias.unit_n.current_ua ({unit} uA)")
+
+
+def check_record(record, source="<record>"):
+    """The record, or a RecordError that names every bad field on a line of its own."""
+    problems = []
+    walk(record, RECORD_FIELDS, "", problems)
+    if not problems:
+        bias_currents(record, problems)
+    if problems:
+        raise RecordError("\n".join(f"{source}: {problem}" for problem in problems))
+    return record
 
 
 # BIAS
@@ -63,12 +284,10 @@ def whole(value, path, source):
 def bias(b, record, source):
     unit_n = field(record, "bias.unit_n", source)
     unit_p = field(record, "bias.unit_p", source)
-    ibias_units = field(record, "bias.ibias_ua", source) / unit_n["current_ua"]
-    if abs(ibias_units - round(ibias_units)) > 1e-6:
-        raise RecordError(f"{source}: bias.ibias_ua: not a whole number of NMOS bias units")
+    ibias_units = round(field(record, "bias.ibias_ua", source) / unit_n["current_ua"])
     n_row, p_row = "ncf", "pcf"
 
-    for i in range(int(round(ibias_units))):
+    for i in range(ibias_units):
         b.mos(f"MNB{i}", unit_n, "ibias", "ibias", "vss", n_row)
     b.mos("MNP", unit_n, "pc", "ibias", "vss", n_row)
     b.mos("MNPC", field(record, "follower.sink_cascode", source), "pbias", "vcn", "pc", n_row)
@@ -94,28 +313,28 @@ def follower(b, record, source, zc_outputs):
     # error amplifier
     b.mos("MAP1", f_("amp.pair"), "ad", "f", "at", n_row)
     b.mos("MAP2", f_("amp.pair"), "g", "vcm", "at", n_row)
-    for i in range(whole(f_("amp.tail_units"), "follower.amp.tail_units", source)):
+    for i in range(f_("amp.tail_units")):
         b.mos(f"MAT{i}", unit_n, "at", "ibias", "vss", n_row)
     b.mos("MAL1", f_("amp.load"), "ad", "ad", "vdd", p_row)
     b.mos("MAL2", f_("amp.load"), "g", "ad", "vdd", p_row)
 
     # compensation
     b.res("RZ", f_("compensation.rz"), "g", "gc", "res")
-    for i in range(whole(f_("compensation.cc.count"), "follower.compensation.cc.count", source)):
+    for i in range(f_("compensation.cc.count")):
         b.mos(f"MCC{i}", f_("compensation.cc"), "vss", "gc", "vss", n_row)
     b.mos("MCF", f_("compensation.cf"), "vss", "f", "vss", n_row)
 
     # input device and IB source
     b.mos("MIN", f_("input"), "fi", "g", "vss", n_row)
     b.mos("MINC", f_("input_cascode"), "f", "vcn", "fi", n_row)
-    ib_units = whole(f_("ib_units"), "follower.ib_units", source)
+    ib_units = f_("ib_units")
     for i in range(ib_units):
         b.mos(f"MIB{i}", unit_p, f"ib{i}", "pbias", "vdd", p_row)
         b.mos(f"MIBC{i}", unit_p, "f", "vcp", f"ib{i}", p_row)
 
     # feeders, pmos diodes and copies
     outputs = ["z"] + list(zc_outputs)
-    per_diode = whole(f_("copies_per_diode"), "follower.copies_per_diode", source)
+    per_diode = f_("copies_per_diode")
     diodes = [outputs[i:i + per_diode] for i in range(0, len(outputs), per_diode)]
     for k, copies in enumerate(diodes):
         b.mos(f"MFD{k}", f_("input"), f"fd{k}", "g", "vss", n_row)
@@ -135,12 +354,9 @@ def follower(b, record, source, zc_outputs):
 def unit_rows(record, source):
     """Units of the transconductor as (group, index), cut into pair rows and tail rows."""
     groups = field(record, "transconductor.groups", source)
-    units = [(k, u) for k, size in enumerate(groups)
-             for u in range(whole(size, f"transconductor.groups[{k}]", source))]
-    per_pair = whole(field(record, "transconductor.units_per_pair_row", source),
-                     "transconductor.units_per_pair_row", source)
-    per_tail = whole(field(record, "transconductor.units_per_tail_row", source),
-                     "transconductor.units_per_tail_row", source)
+    units = [(k, u) for k, size in enumerate(groups) for u in range(size)]
+    per_pair = field(record, "transconductor.units_per_pair_row", source)
+    per_tail = field(record, "transconductor.units_per_tail_row", source)
     return ([units[i:i + per_pair] for i in range(0, len(units), per_pair)],
             [units[i:i + per_tail] for i in range(0, len(units), per_tail)])
 
@@ -152,9 +368,6 @@ def transconductor(b, record, source, outputs):
     unit_n = field(record, "bias.unit_n", source)
     logic = {kind: field(record, f"logic.{kind}", source) for kind in ("n", "p", "park_n", "park_p")}
     pair, deg = t_("pair"), t_("degeneration")
-    fingers = t_("pair.fingers_per_side")
-    if fingers != 2:
-        raise RecordError(f"{source}: transconductor.pair.fingers_per_side: ABBA units need 2, not {fingers}")
     groups = t_("groups")
     pair_rows, tail_rows = unit_rows(record, source)
     units = [unit for row_units in pair_rows for unit in row_units]
@@ -235,6 +448,7 @@ def transconductor(b, record, source, outputs):
 
 
 def build(record, name, source="<record>"):
+    check_record(record, source)
     cells = field(record, "cells", source)
     if name not in cells:
         raise RecordError(f"{source}: cells.{name}: missing")
@@ -242,9 +456,6 @@ def build(record, name, source="<record>"):
     zc = field(record, f"cells.{name}.zc", source)
     outputs = field(record, f"cells.{name}.outputs", source)
     groups = field(record, "transconductor.groups", source)
-    for i, (out, sign) in enumerate(outputs):
-        if sign not in "+-" or len(sign) != 1:
-            raise RecordError(f"{source}: cells.{name}.outputs[{i}]: sign {sign!r} is not + or -")
 
     b = Builder(name, source)
     pair_rows, tail_rows = unit_rows(record, source)
@@ -290,22 +501,58 @@ def load_record(path):
         raise RecordError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
 
 
+# BENCH LEVELS
+
+def levels_include(record, source="<record>"):
+    """The bench's levels and code as SPICE parameters; .csparam copies what the control block reads."""
+    check_record(record, source)
+    levels = record["levels"]
+    code_1mhz = record["transconductor"]["code_1mhz"]
+    lines = [f".param vcm_level={levels['vcm']!r}",
+             f".param vref_level={levels['vref']!r}",
+             f".param ibias_level={record['bias']['ibias_ua']!r}u"]
+    lines += [f".param is_code{k}={code_1mhz >> k & 1}" for k in range(CODE_BITS)]
+    lines += [f".param cin_max={levels['cin_max_pf']!r}p",
+              ".csparam vref_level={vref_level}",
+              ".csparam cin_max={cin_max}"]
+    return "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+USAGE = """usage: python -m ophel_sizer.cells RECORD CELL OUT.json
+       python -m ophel_sizer.cells --levels RECORD OUT.spice"""
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
-        print("usage: python -m ophel_sizer.cells RECORD CELL OUT.json", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
+    levels = argv[0] == "--levels"
     try:
-        record, source = load_record(argv[0])
-        cell = build(record, argv[1], source)
-        cellnet.check_bins(cell, f"{source} ({argv[1]})")
+        record, source = load_record(argv[1] if levels else argv[0])
+        if levels:
+            text = levels_include(record, source)
+        else:
+            cell = build(record, argv[1], source)
+            cellnet.check_bins(cell, f"{source} ({argv[1]})")
     except (RecordError, cellnet.CellNetError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"error: {line}", file=sys.stderr)
         return 1
-    out = Path(argv[2])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(cell, indent=1) + "\n")
-    print(f"{out}: {len(cell['devices'])} devices, {len(cell['rows'])} rows")
+
+    if levels:
+        out = write(argv[2], text)
+        print(f"{out}: levels and IS code {record['transconductor']['code_1mhz']} of {source}")
+    else:
+        out = write(argv[2], json.dumps(cell, indent=1) + "\n")
+        print(f"{out}: {len(cell['devices'])} devices, {len(cell['rows'])} rows")
     return 0
 
 

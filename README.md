@@ -15,7 +15,7 @@ make test   # pytest, then signoff run signoff/biquad.toml
 
 `ophel-sizer outputs` prints the biquad's output table from the bench model `models/biquad_ideal.spice` (`--json` for the same as JSON, `--nonideal` to keep the alpha, beta and gamma factors, `--netlist` for another netlist). `make equations-doc` rewrites the equations note from it.
 
-`make` creates a Python environment in `build/venv` and installs the package with numpy, scipy, sympy, pandas, matplotlib, pytest, jinja2 and klayout from PyPI. Every one of them is served, so no substitute was needed.
+`make` creates a Python environment in `build/venv` and installs the package with numpy, scipy, sympy, pandas, matplotlib, pytest, jinja2 and klayout from PyPI. The tools below are the machine's own, and `.ci/run` installs python3-venv from Debian's packages where the interpreter lacks it. `make` stops at once when `PDK_ROOT` is unset or holds no sky130A kit, and it writes the kit include that plain ngspice runs of the benches need into `build/spice/`.
 
 ## Tools the project needs
 

@@ -5,19 +5,19 @@ The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the
 ## Block diagram
 
 - **Current follower.** An NMOS-lvt error amplifier compares f with `vcm` and drives the shared gate g of the cascoded NMOS input device, which sinks IB plus the input current. IB comes from cascoded PMOS sources. Feeder copies of the input device drive wide-swing cascoded PMOS diodes, whose copies source IB plus If into z and each zc, where cascoded NMOS sinks take IB back. The follower is therefore non-inverting: current into f leaves z and zc. `cfta2` has three zc copies (HP, BR, AP) on two diodes, `cfta1` none.
-- **Loop compensation.** Rz (xhigh_po, about 17 kohm) in series with a 3 pF MOS capacitor at g gives the zero, and a fixed 0.1 pF MOS capacitor at f bounds the spread of the f-node pole. The loop is stable for a source capacitance at f from 0 to 0.5 pF, which is the stated maximum at `in`.
+- **Loop compensation.** Rz (xhigh_po, 16.0 kohm at tt) in series with a MOS capacitor of 2.5 pF at its operating point at g gives the zero, and a small fixed MOS capacitor at f bounds the spread of the f-node pole. Both compensation figures come from `test_compensation_figures_of_the_note` in `tests/test_cfta_bench.py` (the capacitor at the gate voltage of the schematic netlist at tt, and the resistor alone). The loop is stable for a source capacitance at f from 0 to 0.5 pF, which is the stated maximum at `in`.
 - **Transconductor.** 31 units in groups of 1, 2, 4, 8 and 16, switched by `is_code[4:0]`. A unit is an ABBA quad of nfet_01v8_lvt fingers (W 0.42 um, L 2 um), one tail source per side, and an xhigh_po degeneration resistor between the two sources, so no DC current flows in the resistor and it costs no headroom. The code switches the tail gates between `ibias` and ground, so there is no series switch in the tail. Code 0 turns every tail off and parks z at `vref` through a transmission gate.
 - **Output mirrors.** The pair drains load wide-swing cascoded PMOS diodes. An x+ output is a PMOS copy of the z side less an NMOS copy of the reference side, and x- the reverse. Every ratio is made of repeated unit devices. The NMOS diodes drive two sinks at most.
-- **Bias.** `ibias` (3.5 uA into the cell) sets all NMOS sources through unit devices of W 2 um, L 2 um. The PMOS bias and the cascode gates `vcn` and `vcp` come from long diodes fed by one bias unit each.
+- **Bias.** `ibias` (the record's `bias.ibias_ua` into the cell) sets all NMOS sources through unit devices of the record's `bias.unit_n`. The PMOS bias and the cascode gates `vcn` and `vcp` come from long diodes fed by one bias unit each.
 
 ## Ports
 
 | Port | Cell | Direction | Description |
 |---|---|---|---|
 | `vdd`, `vss` | both | supply | 1.8 V +-10 % |
-| `ibias` | both | input | 3.5 uA bias current into the cell |
-| `vcm` | both | input | 0.9 V, follower reference |
-| `vref` | both | input | 1.0 V, pair reference and park level |
+| `ibias` | both | input | bias current into the cell (`bias.ibias_ua`) |
+| `vcm` | both | input | follower reference (`levels.vcm`) |
+| `vref` | both | input | pair reference and park level (`levels.vref`) |
 | `f` | both | input | current input, held at `vcm` |
 | `z` | both | output | follower output into the integrating capacitor |
 | `zc_hp`, `zc_br`, `zc_ap` | cfta2 | output | z copies |
@@ -27,7 +27,7 @@ The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the
 
 ## Results
 
-The `cfta` bench (`benches/cfta.sp`) holds z at 1.0 V, the outputs at 0.9 V and the code at 8 (the 1 MHz setting). Alpha and beta are the f to z and f to zc current gains at 10 kHz, Gm is z to the first x+ output, and the margins are the tail drain voltage and the pair drain-source voltage over their saturation voltages, at 5 uA peak output of either sign. The phase margin comes from the vcm-to-f response H as T = H/(1 - H).
+The `cfta` bench (`benches/cfta.sp`) holds z at `vref`, the outputs at `vcm` and the IS code at the 1 MHz setting, and it takes these levels, the bias current and the maximum source capacitance from the sizing record through `build/spice/cfta_levels.spice`, which `make` writes. Alpha and beta are the f to z and f to zc current gains at 10 kHz, Gm is z to the first x+ output, and the margins are the tail drain voltage and the pair drain-source voltage over their saturation voltages, at 5 uA peak output of either sign. The phase margin comes from the vcm-to-f response H as T = H/(1 - H).
 
 The three corners come from `signoff run signoff/biquad.toml` on the extracted cells at commit 59439bd. The ss-cold column comes from `signoff sim signoff/biquad.toml cfta --corner ss --at temp=-40` on the same commit (ss models, 1.62 V, high R and C, -40 C). Both runs were repeated at commit bceecb7, where the bench takes its supply from signoff alone, and gave the same figures.
 
@@ -49,7 +49,7 @@ The three corners come from `signoff run signoff/biquad.toml` on the extracted c
 
 The layouts measure 20,856 um2 (`cfta1`) and 22,631 um2 (`cfta2`) in the same run, with 2.18 pF and 2.34 pF of extracted wiring capacitance.
 
-At ss and -40 C the tail node sits near 0.25 V at the low peak, which keeps the 0.2 V of the plan, and the pair drains keep 0.37 V over saturation. Gm spreads from 44 to 63 uS over the corners. The bias block of the biquad is meant to make Gm track 1/R, and here `ibias` is an ideal 3.5 uA source.
+At ss and -40 C the tail node sits near 0.25 V at the low peak, which keeps the 0.2 V of the plan, and the pair drains keep 0.37 V over saturation. Gm spreads from 44 to 63 uS over the corners. The bias block of the biquad is meant to make Gm track 1/R, and here `ibias` is an ideal source.
 
 ## Cross-checks
 
@@ -57,9 +57,10 @@ At ss and -40 C the tail node sits near 0.25 V at the low peak, which keeps the 
 
 ## Open points
 
-- The two cells take about 43,500 um2, so the biquad cannot meet the 50,000 um2 core area with the MIM capacitors until the cells are compacted. The routing channels take most of the height.
+- The two cells (Results) take most of the core area of the specification, so the biquad cannot meet it with the MIM capacitors until the cells are compacted. The routing channels take most of the height.
 - The input resistance is 680 to 980 ohm, above the few hundred ohms of the plan, because the error amplifier has low gain. The follower's phase at 1 MHz is under 1.1 degrees.
 - Step overshoot with 0.5 pF reaches 27 %, although the phase margin stays above 56 degrees. The overshoot includes the PMOS mirror after the loop.
 - The pair loads drive the diode and three or four copies, which is more than the three gates of the design review (see doc/design_review.rst).
 - Supply current is about 170 uA for the two cells at the 1 MHz code, before the bias block and the references.
+- The follower holds f about 26 mV below `vcm` at tt on the schematic netlist, which is the error amplifier's systematic offset. `test_follower_holds_f_at_vcm` asks for 5 mV and stands as a listed miss.
 - The noise budget, the crossings other than ss cold, and mismatch are not run.
