@@ -20,13 +20,18 @@ endif
 
 export PDK_ROOT
 
-.PHONY: all cells tables tables-slice tables-doc equations-doc test pytest signoff clean magicrc FORCE
+# The package is installed in editable form, which points at the tree that made the
+# environment. A copy of the project (a sign-off fault run, for one) must run its own code.
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all cells views tables tables-slice tables-doc equations-doc test pytest signoff clean magicrc FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: cells tables
 
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
+       $(CELLS:%=build/xschem/%.sch) \
        build/spice/kit.spice build/spice/cfta_levels.spice
 
 # PYTHON ENVIRONMENT
@@ -41,8 +46,13 @@ build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet
 	$(PYTHON) -m ophel_sizer.cells $(RECORD) $* $@
 
 # SCHEMATICS, typed out and netlisted for LVS
-xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py
-	$(PYTHON) -m ophel_sizer.schematic $< xschem/$*.sch --lvs build/xschem
+# Generated schematics stay in build/, and sign-off compares them with the committed ones.
+# `make views` copies them into xschem/ when a designer means to change the committed views.
+build/xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py
+	$(PYTHON) -m ophel_sizer.schematic $< build/xschem/$*.sch --lvs build/xschem
+
+views: $(CELLS:%=build/xschem/%.sch)
+	cp $^ xschem/
 
 # BENCH INCLUDES
 # Plain ngspice runs of the benches take the kit and the record's levels from here. The kit

@@ -1,7 +1,9 @@
 namespace eval layout {
     # RULES
     # Every length is in nm. Magic draws a via with its metal enclosure
-    # included, so via1 is 260 and via2 280 wide here.
+    # included, so via1 is 260 and via2 280 wide here. The entries that stand
+    # for a kit rule are compared with the kit's Magic DRC deck by
+    # tests/test_layout_rules.py, so a value typed here cannot drift from it.
     variable rule
     set rule(grid)           10
     set rule(device_gap)     340   ;# between device cells in a MOS row

@@ -330,7 +330,7 @@ def test_levels_command_fails_on_bad_record(tmp_path, capsys):
 
 def small_cell(model="sky130_fd_pr__nfet_01v8", w=1.0, l=0.5):
     return cellnet.validate({
-        "cell": "bins", "ports": ["a"], "rows": [{"name": "n", "kind": "nmos"}],
+        "cell": "bins", "ports": ["a"], "directions": {"a": "inout"}, "rows": [{"name": "n", "kind": "nmos"}],
         "devices": [{"name": "M1", "model": "sky130_fd_pr__nfet_01v8", "w": 1.0, "l": 1.0,
                      "pins": {"d": "a", "g": "a", "s": "vss", "b": "vss"}, "row": "n"},
                     {"name": "M2", "model": model, "w": w, "l": l,
@@ -367,14 +367,3 @@ def test_bins_with_an_empty_pdk_root(tmp_path, monkeypatch):
 def test_bins_with_a_kit_named_nokit(tmp_path):
     with pytest.raises(spice.KitError, match="has no kit named nokit"):
         cellnet.check_bins(small_cell(), kit=spice.find_kit(name="nokit"), folder=tmp_path)
-
-
-# COMMITTED SCHEMATICS
-
-@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
-def test_committed_schematic_is_the_generated_one(name):
-    from ophel_sizer import schematic
-
-    cell = cells.build(record(), name, str(RECORD))
-    committed = (ROOT / "xschem" / f"{name}.sch").read_text()
-    assert schematic.generate(cell, str(RECORD)) == committed, f"xschem/{name}.sch differs from the record: run make"

@@ -81,7 +81,8 @@ def test_least_length_draws_clean(tmp_path):
 # SAME REFUSALS IN BOTH CHECKS
 
 def mos_cell(w, l):
-    return {"cell": "mos_limits", "ports": ["a", "vss"], "rows": [{"name": "n", "kind": "nmos"}],
+    return {"cell": "mos_limits", "ports": ["a", "vss"], "directions": {"a": "inout", "vss": "inout"},
+            "rows": [{"name": "n", "kind": "nmos"}],
             "devices": [{"name": "MN", "model": "sky130_fd_pr__nfet_01v8", "w": w, "l": l,
                          "pins": {"d": "a", "g": "a", "s": "vss", "b": "vss"}, "row": "n"}]}
 

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -17,29 +18,25 @@ PAIR = CASES / "pair.json"
 MAGICRC = spice.find_kit().root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 REAL_GDS = ROOT / "build" / "gds" / "cfta1.gds"
 REAL_NETLIST = ROOT / "build" / "netlist" / "cfta1.json"
+ROWS = ROOT / "tests" / "cases" / "pair_rows" / "rows.json"
 
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+spec = importlib.util.spec_from_file_location("guard_ring_check", CHECK)
+check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check)
+LAYERS, LABEL_LAYERS = check.kit_layers()
+
 
 INNER = (-1000, -1000, 5000, 2500)  # ring hole around both devices, nm
 WIDTH = 300
 
 
-def run_check(gds, netlist=PAIR):
+def run_check(gds, netlist=PAIR, env=None):
     result = subprocess.run(
         [sys.executable, str(CHECK), str(gds), str(netlist)],
         capture_output=True,
         text=True,
         timeout=300,
+        env=env,
     )
     lines = result.stdout.strip().splitlines()
     assert lines, f"no output from the check (stderr: {result.stderr})"
@@ -52,8 +49,8 @@ def assert_pass(gds, netlist=PAIR):
     assert code == 0, text
 
 
-def assert_fail(gds, words, netlist=PAIR):
-    code, last, text = run_check(gds, netlist)
+def assert_fail(gds, words, netlist=PAIR, env=None):
+    code, last, text = run_check(gds, netlist, env)
     assert last.startswith("GUARD RING FAIL: "), text
     assert words in last, text
     assert code != 0, text
@@ -72,7 +69,7 @@ class Drawing:
         (cell or self.top).shapes(index).insert(db.Box(x1, y1, x2, y2))
 
     def label(self, layer, text, x, y, cell=None):
-        index = self.layout.layer(LAYERS[layer][0], 5)
+        index = self.layout.layer(*LABEL_LAYERS[layer][0])
         (cell or self.top).shapes(index).insert(db.Text(text, x, y))
 
     def write(self, path):
@@ -80,23 +77,26 @@ class Drawing:
         return path
 
 
-def nfet(drawing, x, gate, label=True, cell=None, y_label=4000):
-    drawing.box("diff", x, 0, x + 1500, 1000, cell)
-    drawing.box("nsdm", x - 125, -125, x + 1625, 1125, cell)
-    drawing.box("poly", x + 500, -400, x + 1000, 1800, cell)
+def nfet(drawing, x, gate, label=True, cell=None, y_label=4000, y=0):
+    def box(layer, x1, y1, x2, y2):
+        drawing.box(layer, x + x1, y + y1, x + x2, y + y2, cell)
+
+    box("diff", 0, 0, 1500, 1000)
+    box("nsdm", -125, -125, 1625, 1125)
+    box("poly", 500, -400, 1000, 1800)
 
     # Gate lead
-    drawing.box("licon", x + 665, 1465, x + 835, 1635, cell)
-    drawing.box("li1", x + 585, 1385, x + 915, 1715, cell)
-    drawing.box("mcon", x + 665, 1465, x + 835, 1635, cell)
-    drawing.box("met1", x + 550, 1385, x + 950, y_label + 200, cell)
+    box("licon1", 665, 1465, 835, 1635)
+    box("li1", 585, 1385, 915, 1715)
+    box("mcon", 665, 1465, 835, 1635)
+    box("met1", 550, 1385, 950, y_label + 200)
     if label:
-        drawing.label("met1", gate, x + 750, y_label, cell)
+        drawing.label("met1", gate, x + 750, y + y_label, cell)
 
     # Drain
-    drawing.box("licon", x + 165, 415, x + 335, 585, cell)
-    drawing.box("li1", x + 85, 335, x + 415, 665, cell)
-    drawing.label("li1", "da", x + 250, 500, cell)
+    box("licon1", 165, 415, 335, 585)
+    box("li1", 85, 335, 415, 665)
+    drawing.label("li1", "da", x + 250, y + 500, cell)
 
 
 def ring_sides(inner, gap, kiss):
@@ -125,7 +125,7 @@ def ring(drawing, inner=INNER, gap=0, implant="psdm", implant_gap=0, kiss=False,
     # Tie on the left side
     middle_y = (y1 + y2) // 2
     cut = (x1 - w + 65, middle_y - 85, x1 - w + 235, middle_y + 85)
-    drawing.box("licon", *cut, cell=cell)
+    drawing.box("licon1", *cut, cell=cell)
     if tie is None:
         return
     drawing.box("met1", x1 - w - 200, middle_y - 200, x1, middle_y + 200, cell)
@@ -471,9 +471,138 @@ def test_exception_inside_check_fails(tmp_path, monkeypatch, capsys):
     assert "extraction broke" in last
 
 
+# PAIR ROWS
+GATES = {"A": "z", "B": "vref", "D": "vss", "x": "q"}
+PITCH = 2000  # finger pitch along a row, nm
+ROW_PITCH = 6000
+FULL = "DABBAABBAD"
+
+
+def pair_rows(path, *readings):
+    drawing = Drawing("pair_rows")
+    for r, reading in enumerate(readings):
+        for i, kind in enumerate(reading):
+            nfet(drawing, PITCH * i, GATES[kind], y=ROW_PITCH * r)
+    width = PITCH * max(len(reading) for reading in readings)
+    ring(drawing, inner=(-1000, -1000, width, ROW_PITCH * (len(readings) - 1) + 2500))
+    return drawing.write(path)
+
+
+def test_abba_rows_with_dummies_pass(tmp_path):
+    gds = pair_rows(tmp_path / "rows.gds", FULL, FULL)
+    _, _, text = run_check(gds, ROWS)
+    assert "pair_ring row pair0: pass, a dummy on vss at each end and 2 ABBA units" in text
+    assert "pair_ring row pair1: pass" in text
+    assert_pass(gds, ROWS)
+
+
+@pytest.mark.parametrize(
+    "lower, upper, words",
+    [
+        ("ABBAABBAD", FULL, "row pair0: no dummy at the left end"),
+        (FULL, "DABBAABBA", "row pair1: no dummy at the right end"),
+        ("ABBAABBA", FULL, "row pair0: no dummy at the left end (and 1 more)"),
+        ("ADBBAABBAD", FULL, "row pair0: no dummy at the left end (and 1 more)"),
+        ("DABABABBAD", FULL, "row pair0: unit 1 from the left reads ABAB, not ABBA"),
+        (FULL, "DABBABABAD", "row pair1: unit 2 from the left reads BABA, not ABBA"),
+        (FULL, "DABBAABABD", "row pair1: unit 2 from the left reads ABAB, not ABBA"),
+        ("DABBABBAD", FULL, "row pair0: holds 3 A (z) and 4 B (vref) fingers where the netlist has 4 of each"),
+        ("DABBAABBAABBAD", FULL, "row pair0: holds 6 A (z) and 6 B (vref) fingers where the netlist has 4 of each"),
+        ("DABBADABBAD", FULL, "row pair0: finger 6 from the left at (10.750, 0.500) um has its gate on net vss"),
+        (FULL, "DABBAxBBAD", "row pair1: finger 6 from the left at (10.750, 6.500) um has its gate on net q"),
+    ],
+)
+def test_wrong_pair_row_fails(tmp_path, lower, upper, words):
+    assert_fail(pair_rows(tmp_path / "rows.gds", lower, upper), words, ROWS)
+
+
+@pytest.mark.parametrize("readings, count", [((FULL,), "1 row"), ((FULL, FULL, FULL), "3 rows")])
+def test_row_count_unlike_netlist_fails(tmp_path, readings, count):
+    gds = pair_rows(tmp_path / "rows.gds", *readings)
+    assert_fail(gds, f"the layout holds {count} of z and vref fingers, but the netlist lists 2 (pair0, pair1)", ROWS)
+
+
+def test_rows_listed_out_of_order_are_read_bottom_to_top(tmp_path):
+    cell = json.loads(ROWS.read_text())
+    cell["rings"][0]["rows"] = ["pair1", "pair0"]
+    netlist = tmp_path / "rows.json"
+    netlist.write_text(json.dumps(cell))
+    gds = pair_rows(tmp_path / "rows.gds", FULL, "DABBAABBA")
+    assert_fail(gds, "row pair1: no dummy at the right end", netlist)
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        (lambda cell: cell["devices"].pop(2), "row pair0 holds 4 z and 3 vref fingers, not whole ABBA units"),
+        (lambda cell: cell["devices"][1]["pins"].update(g="vref"), "row pair0 holds 3 z and 5 vref fingers"),
+        (lambda cell: [cell["devices"].pop(1) for _ in range(8)], "row pair0 holds 0 z and 0 vref fingers"),
+        (lambda cell: cell["rings"][0].update(gates=["z"]), "rings[0].gates: an ABBA row needs exactly two gate nets"),
+        (lambda cell: cell["rings"][0].update(rows="pair0"), "rings[0].rows"),
+        (lambda cell: cell["rings"][0].update(rows={"pair0": 1}), "rings[0].rows: must be a list of row names"),
+    ],
+)
+def test_bad_row_entry_fails(tmp_path, change, words):
+    gds = pair_rows(tmp_path / "rows.gds", FULL, FULL)
+    cell = json.loads(ROWS.read_text())
+    change(cell)
+    netlist = tmp_path / "rows.json"
+    netlist.write_text(json.dumps(cell))
+    assert_fail(gds, words, netlist)
+
+
+# KIT LAYER TABLE
+def kit_copy(tmp_path, edit=None):
+    source = check.layer_file()
+    root = tmp_path / "pdk"
+    target = root / source.relative_to(source.parents[4])
+    target.parent.mkdir(parents=True)
+    if edit is not None:
+        target.write_text(edit(source.read_text()))
+    return {**os.environ, "PDK_ROOT": str(root)}, target
+
+
+def test_missing_layer_table_fails(tmp_path):
+    env, target = kit_copy(tmp_path)
+    gds = pair_rows(tmp_path / "rows.gds", FULL, FULL)
+    assert_fail(gds, f"the kit's KLayout layer table {target} is missing", ROWS, env)
+
+
+def test_unset_pdk_root_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    gds = pair_rows(tmp_path / "rows.gds", FULL, FULL)
+    assert_fail(gds, "PDK_ROOT is not set", ROWS, env)
+
+
+@pytest.mark.parametrize(
+    "edit, words",
+    [
+        (lambda text: text.replace("<name>tap.drawing - 65/44</name>", "<name>tap.other</name>"), "has no tap.drawing"),
+        (lambda text: text.replace("<source>65/44@1</source>", "<source>65/4x@1</source>"), "tap.drawing has the source"),
+        (lambda text: text.replace("<name>met1.res - 68/13</name>", "<name>met1.pin - 68/13</name>"),
+         "met1.pin is listed on 68/13@1 and 68/16@1"),
+        (lambda text: text[: len(text) // 2], "cannot read the kit's KLayout layer table"),
+    ],
+)
+def test_broken_layer_table_fails(tmp_path, edit, words):
+    env, _ = kit_copy(tmp_path, edit)
+    gds = pair_rows(tmp_path / "rows.gds", FULL, FULL)
+    assert_fail(gds, words, ROWS, env)
+
+
 # REAL CELL
 # A cell that was not built fails here, so that this file never passes with nothing checked.
 def test_cfta1_pair_is_guarded():
     assert REAL_GDS.is_file(), f"{REAL_GDS} is missing: run make first"
     assert REAL_NETLIST.is_file(), f"{REAL_NETLIST} is missing: run make first"
     assert_pass(REAL_GDS, REAL_NETLIST)
+
+
+@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
+def test_real_pair_rows_pass(name):
+    gds, netlist = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "netlist" / f"{name}.json"
+    assert gds.is_file() and netlist.is_file(), f"{gds} or {netlist} is missing: run make first"
+    _, _, text = run_check(gds, netlist)
+    for row in json.loads(netlist.read_text())["rings"][0]["rows"]:
+        assert f"pair_ring row {row}: pass, a dummy on vss at each end" in text
+    assert_pass(gds, netlist)

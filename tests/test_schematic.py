@@ -68,7 +68,7 @@ def test_subckt_ports_follow_the_record(toy_run):
     parsed = schematic.read_netlist(toy_run["spice"])
     assert parsed["cell"] == "toy_ota"
     assert parsed["ports"] == toy()["ports"]
-    assert "*.PININFO vdd:B vss:B inp:I inn:I out:B ibias:B" in toy_run["spice"].read_text()
+    assert "*.PININFO vdd:B vss:B inp:I inn:I out:O ibias:I" in toy_run["spice"].read_text()
 
 
 def test_schematic_carries_version_and_note(toy_run):
@@ -81,7 +81,7 @@ def test_every_pin_has_a_label(toy_run):
     text = toy_run["sch"].read_text()
     pins = sum(len(device["pins"]) for device in toy()["devices"])
     assert text.count("C {lab_pin.sym}") == pins
-    assert text.count("C {ipin.sym}") + text.count("C {iopin.sym}") == len(toy()["ports"])
+    assert text.count("C {ipin.sym}") + text.count("C {opin.sym}") + text.count("C {iopin.sym}") == len(toy()["ports"])
 
 
 def test_xschem_saves_the_schematic_unchanged(toy_run, tmp_path, home):
@@ -139,11 +139,31 @@ def test_generator_is_stable(tmp_path):
     assert (tmp_path / "a" / "toy_ota.sch").read_text() == first
 
 
-def test_gate_only_ports_are_inputs():
+def test_port_symbols_follow_the_directions():
     cell = toy()
     assert [schematic.port_symbol(cell, port) for port in cell["ports"]] == [
-        "iopin.sym", "iopin.sym", "ipin.sym", "ipin.sym", "iopin.sym", "iopin.sym",
+        "iopin.sym", "iopin.sym", "ipin.sym", "ipin.sym", "opin.sym", "ipin.sym",
     ]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell["directions"].pop("out"), "must give exactly one direction for every port"),
+    (lambda cell: cell["directions"].update(spare="in"), "must give exactly one direction for every port"),
+    (lambda cell: cell["directions"].update(out="output"), r"directions\.out: 'output' is not one of in, out, inout"),
+])
+def test_wrong_directions_fail(change, message):
+    cell = toy()
+    change(cell)
+    with pytest.raises(cellnet.CellNetError, match=message):
+        schematic.generate(cell)
+
+
+def test_pininfo_direction_differing_from_the_record_is_found():
+    cell = toy()
+    parsed = {"cell": cell["cell"], "ports": cell["ports"], "devices": {},
+              "pininfo": [(port, "B") for port in cell["ports"]]}
+    found = schematic.differences(cell, parsed)
+    assert any(line.startswith("PININFO lists vdd:B") and "out:O" in line for line in found)
 
 
 def test_sizes_come_from_the_record():

@@ -21,6 +21,7 @@ def read_models(path=DEVICES):
 MODELS = read_models()
 
 ROW_KINDS = ("nmos", "pmos", "res")
+DIRECTIONS = ("in", "out", "inout")
 
 
 class CellNetError(ValueError):
@@ -101,6 +102,12 @@ def validate(cell, source="<cell>"):
     for port in cell["ports"]:
         if port not in nets:
             _fail(source, "ports", f"port {port} connects to no device")
+    directions = cell.get("directions")
+    if not isinstance(directions, dict) or set(directions) != set(cell["ports"]):
+        _fail(source, "directions", "must give exactly one direction for every port")
+    for port, direction in directions.items():
+        if direction not in DIRECTIONS:
+            _fail(source, f"directions.{port}", f"{direction!r} is not one of {', '.join(DIRECTIONS)}")
 
     for i, ring in enumerate(cell.get("rings", [])):
         if ring.get("net") not in nets:

@@ -197,13 +197,12 @@ def _check_names(cell, source):
                 )
 
 
+PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+PININFO = {"in": "I", "out": "O", "inout": "B"}
+
+
 def port_symbol(cell, port):
-    # The record carries no port direction. A port that reaches only gates is drawn as an input, any other as inout.
-    for device in cell["devices"]:
-        for pin, net in device["pins"].items():
-            if net == port and not (cellnet.is_mos(device) and pin == "g"):
-                return "iopin.sym"
-    return "ipin.sym"
+    return PORT_SYMBOLS[cell["directions"][port]]
 
 
 def column_pitch(nets):
@@ -432,7 +431,9 @@ def read_netlist(spice_path, kit=KIT):
         if statement.startswith("** sch_path:"):
             continue
         if head == "*.pininfo":
-            pininfo = [token.split(":")[0] for token in tokens[1:]]
+            pininfo = [tuple(token.split(":", 1)) for token in tokens[1:]]
+            if any(len(entry) != 2 for entry in pininfo):
+                raise SchematicError(f"{where}: cannot read the PININFO line: {statement}")
             continue
         if head == ".subckt":
             if subckt is not None:
@@ -472,8 +473,12 @@ def differences(cell, parsed):
         found.append(f"subcircuit is {parsed['cell']}, the record is {cell['cell']}")
     if parsed["ports"] != cell["ports"]:
         found.append(f"ports are {' '.join(parsed['ports'])}, the record has {' '.join(cell['ports'])}")
-    if parsed["pininfo"] is not None and parsed["pininfo"] != cell["ports"]:
-        found.append(f"PININFO lists {' '.join(parsed['pininfo'])}, the record has {' '.join(cell['ports'])}")
+    expected = [(port, PININFO[cell["directions"][port]]) for port in cell["ports"]]
+    if parsed["pininfo"] is None:
+        found.append("the netlist has no PININFO line")
+    elif parsed["pininfo"] != expected:
+        listed = " ".join(":".join(entry) for entry in parsed["pininfo"])
+        found.append(f"PININFO lists {listed}, the record has {' '.join(':'.join(entry) for entry in expected)}")
 
     # devices of the record
     drawn = parsed["devices"]

@@ -37,7 +37,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, biquad equations, cell netlists from the sizing record, schematic generator |
 | `models/` | bench models with ideal elements, never signed off |
 | `specs/` | sizing record |
-| `xschem/` | generated schematics (do not edit, run `make`) |
+| `xschem/` | committed copies of the generated schematics; `make` writes them into `build/xschem/`, sign-off compares the two, and `make views` copies them here |
 | `layout/` | Magic Tcl layout generator and the KLayout guard ring check |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
