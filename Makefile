@@ -32,7 +32,7 @@ all: cells tables
 
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
        $(CELLS:%=build/xschem/%.sch) \
-       build/spice/kit.spice build/spice/cfta_levels.spice
+       build/spice/kit.spice build/spice/cfta_levels.spice build/spice/cfta_replicas.spice
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -65,6 +65,11 @@ build/spice/kit.spice: FORCE
 build/spice/cfta_levels.spice: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py layout/devices.json \
                                $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cells --levels $(RECORD) $@
+
+# Replicas that read vds - vdsat of every signal-path device, from the cell netlists.
+build/spice/cfta_replicas.spice: $(CELLS:%=build/netlist/%.json) benches/cfta.sp $(RECORD) src/ophel_sizer/benchgen.py \
+                                 src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.benchgen $(RECORD) benches/cfta.sp $@ $(CELLS:%=build/netlist/%.json)
 
 # LAYOUT
 # Magic without its rc file reports an unknown command, so the file is checked first.

@@ -10,6 +10,9 @@
 * levels, bias current and IS code of the sizing record (ophel_sizer.cells --levels)
 .include build/spice/cfta_levels.spice
 
+* replicas of the signal-path devices and their margins at the operating point (ophel_sizer.benchgen)
+.include build/spice/cfta_replicas.spice
+
 * SUPPLIES AND REFERENCES
 vdd1 vdd1 0 {vdd_level}
 vdd2 vdd2 0 {vdd_level}
@@ -50,22 +53,6 @@ vxn2 xn2 0 {vcm_level}
 vxp_bp2 xp_bp2 0 {vcm_level}
 vxn_ap2 xn_ap2 0 {vcm_level}
 
-* REPLICAS FOR SATURATION VOLTAGES
-* Each replica sees the bias of one DUT device through voltage copies, so its vdsat
-* can be read even where the extracted netlist has renumbered the devices.
-et1d t1d 0 xdut1.sa3 0 1
-et1g t1g 0 xdut1.tg3 0 1
-xrt1 t1d t1g 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-ep1d p1d 0 xdut1.da 0 1
-ep1s p1s 0 xdut1.sa3 0 1
-xrp1 p1d z1 p1s 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
-et2d t2d 0 xdut2.sa3 0 1
-et2g t2g 0 xdut2.tg3 0 1
-xrt2 t2d t2g 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-ep2d p2d 0 xdut2.da 0 1
-ep2s p2s 0 xdut2.sa3 0 1
-xrp2 p2d z2 p2s 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
-
 .control
 set num_threads=1
 set noaskquit
@@ -103,6 +90,19 @@ meas ac alpha1_ph_1mhz find alpha1_ph_v at=1e6
 meas ac alpha2_ph_1mhz find alpha2_ph_v at=1e6
 meas ac rin1_ohm find vm(f1) at=1e4
 meas ac rin2_ohm find vm(f2) at=1e4
+
+* signed current gains, f to z and to each zc
+let gain1_z_v = real(i(vz1))
+let gain2_z_v = real(i(vz2))
+let gain2_zc_hp_v = real(i(vzc_hp2))
+let gain2_zc_br_v = real(i(vzc_br2))
+let gain2_zc_ap_v = real(i(vzc_ap2))
+meas ac gain1_z find gain1_z_v at=1e4
+meas ac gain2_z find gain2_z_v at=1e4
+meas ac gain2_zc_hp find gain2_zc_hp_v at=1e4
+meas ac gain2_zc_br find gain2_zc_br_v at=1e4
+meas ac gain2_zc_ap find gain2_zc_ap_v at=1e4
+
 alter iif1 acmag = 0
 alter iif2 acmag = 0
 
@@ -121,6 +121,41 @@ let gm2_us = gm2_s * 1e6
 print gm1_us gm2_us
 set gm1_val = $&gm1_s
 set gm2_val = $&gm2_s
+
+* signed gm of every x output, and its ratio to the unit's Gm (the first x+ output)
+let gm1_xn_v = real(i(vxn1))
+let gm1_xp_lp_v = real(i(vxp_lp1))
+let gm1_xp_br_v = real(i(vxp_br1))
+let gm1_xp_ap_v = real(i(vxp_ap1))
+let gm2_xp_v = real(i(vxp2))
+let gm2_xn_v = real(i(vxn2))
+let gm2_xp_bp_v = real(i(vxp_bp2))
+let gm2_xn_ap_v = real(i(vxn_ap2))
+meas ac gm1_xn_s find gm1_xn_v at=1e4
+meas ac gm1_xp_lp_s find gm1_xp_lp_v at=1e4
+meas ac gm1_xp_br_s find gm1_xp_br_v at=1e4
+meas ac gm1_xp_ap_s find gm1_xp_ap_v at=1e4
+meas ac gm2_xp_s find gm2_xp_v at=1e4
+meas ac gm2_xn_s find gm2_xn_v at=1e4
+meas ac gm2_xp_bp_s find gm2_xp_bp_v at=1e4
+meas ac gm2_xn_ap_s find gm2_xn_ap_v at=1e4
+let gm1_xn_us = gm1_xn_s * 1e6
+let gm1_xp_lp_us = gm1_xp_lp_s * 1e6
+let gm1_xp_br_us = gm1_xp_br_s * 1e6
+let gm1_xp_ap_us = gm1_xp_ap_s * 1e6
+let gm2_xp_us = gm2_xp_s * 1e6
+let gm2_xn_us = gm2_xn_s * 1e6
+let gm2_xp_bp_us = gm2_xp_bp_s * 1e6
+let gm2_xn_ap_us = gm2_xn_ap_s * 1e6
+print gm1_xn_us gm1_xp_lp_us gm1_xp_br_us gm1_xp_ap_us gm2_xp_us gm2_xn_us gm2_xp_bp_us gm2_xn_ap_us
+let gm1_xn_ratio = gm1_xn_s / gm1_xp_lp_s
+let gm1_xp_br_ratio = gm1_xp_br_s / gm1_xp_lp_s
+let gm1_xp_ap_ratio = gm1_xp_ap_s / gm1_xp_lp_s
+let gm2_xn_ratio = gm2_xn_s / gm2_xp_s
+let gm2_xp_bp_ratio = gm2_xp_bp_s / gm2_xp_s
+let gm2_xn_ap_ratio = gm2_xn_ap_s / gm2_xp_s
+print gm1_xn_ratio gm1_xp_br_ratio gm1_xp_ap_ratio gm2_xn_ratio gm2_xp_bp_ratio gm2_xn_ap_ratio
+
 alter vz1 acmag = 0
 alter vz2 acmag = 0
 
@@ -202,8 +237,8 @@ foreach n 1 2
     alter vz{$n} dc = $&zv
     op
     let out = i($probe) * 1e6
-    let tail = v(xdut{$n}.sa3) - @m.xrt{$n}.msky130_fd_pr__nfet_01v8[vdsat]
-    let drain = v(xdut{$n}.da) - v(xdut{$n}.sa3) - @m.xrp{$n}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let tail = v(xdut{$n}.sa3) - @m.xr{$n}_mta_3_0.msky130_fd_pr__nfet_01v8[vdsat]
+    let drain = v(xdut{$n}.da) - v(xdut{$n}.sa3) - @m.xr{$n}_ma1_3_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     set iout_{$side} = $&out
     set tail_{$side} = $&tail
     set drain_{$side} = $&drain

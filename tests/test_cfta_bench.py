@@ -7,15 +7,17 @@ from pathlib import Path
 
 import pytest
 
-from ophel_sizer import cells, spice
+from ophel_sizer import benchgen, cellnet, cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cfta.sp"
 RECORD = ROOT / "specs" / "cfta_first_cut.json"
 KIT_INCLUDE = ROOT / "build" / "spice" / "kit.spice"
 LEVELS_INCLUDE = ROOT / "build" / "spice" / "cfta_levels.spice"
+REPLICAS_INCLUDE = ROOT / "build" / "spice" / "cfta_replicas.spice"
+CELLS = {1: "cfta1", 2: "cfta2"}  # bench instance xdutN and its cell
 INCLUDES = ["build/spice/kit.spice", "build/xschem/cfta1.spice", "build/xschem/cfta2.spice",
-            "build/spice/cfta_levels.spice"]
+            "build/spice/cfta_levels.spice", "build/spice/cfta_replicas.spice"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -74,6 +76,15 @@ def test_levels_include_is_the_record():
         f"{LEVELS_INCLUDE} differs from the record: run make"
 
 
+def cell_netlists():
+    return [cellnet.load(built(ROOT / "build" / "netlist" / f"{name}.json")) for name in CELLS.values()]
+
+
+def test_replicas_include_is_the_cell_netlists():
+    expected = benchgen.include(record(), BENCH.read_text(), cell_netlists(), str(RECORD))
+    assert built(REPLICAS_INCLUDE).read_text() == expected, f"{REPLICAS_INCLUDE} differs from the cells: run make"
+
+
 def test_kit_include_is_the_kit_of_pdk_root():
     line = built(KIT_INCLUDE).read_text()
     match = re.fullmatch(r'\.lib "([^"]+)" tt\n', line)
@@ -125,6 +136,69 @@ def test_headroom_reaches_both_peaks_in_each_cell(bench):
     for n in (1, 2):
         assert bench[f"iout{n}_hi_ua"] == pytest.approx(5, rel=0.01)
         assert bench[f"iout{n}_lo_ua"] == pytest.approx(-5, rel=0.01)
+
+
+# SIGNED GAINS of every output and copy
+
+def outputs(n):
+    return record()["cells"][CELLS[n]]["outputs"]
+
+
+def unit_output(n):
+    return next(name for name, sign in outputs(n) if sign == "+")
+
+
+def test_signed_figures_for_every_output_and_copy(bench):
+    for n, name in CELLS.items():
+        for out, _ in outputs(n):
+            assert f"gm{n}_{out}_us" in bench, (name, out)
+            if out != unit_output(n):
+                assert f"gm{n}_{out}_ratio" in bench, (name, out)
+        for out in ["z"] + record()["cells"][name]["zc"]:
+            assert f"gain{n}_{out}" in bench, (name, out)
+
+
+def test_ratios_carry_the_record_sign(bench):
+    for n in CELLS:
+        assert bench[f"gm{n}_{unit_output(n)}_us"] == pytest.approx(bench[f"gm{n}_us"], rel=1e-3)
+        for out, sign in outputs(n):
+            if out != unit_output(n):
+                assert bench[f"gm{n}_{out}_ratio"] == pytest.approx(1 if sign == "+" else -1, abs=0.05), out
+        for out in ["z"] + record()["cells"][CELLS[n]]["zc"]:
+            assert bench[f"gain{n}_{out}"] == pytest.approx(1, abs=0.05), out
+
+
+# REPLICA MARGINS against the devices' own
+
+def test_every_replica_margin_is_printed(bench):
+    names = re.findall(r"(?m)^print (\S+)$", built(REPLICAS_INCLUDE).read_text())
+    assert len(names) > 2 * len(CELLS)
+    for name in names:
+        assert name in bench, name
+
+
+def test_triode_figures_are_the_diode_side_cascodes():
+    for cell in cell_netlists():
+        cascodes = {device["name"] for device in cell["devices"]
+                    if re.fullmatch(r"MLDC_[ab]|MPDC\d+|MNDC_\w+", device["name"])}
+        assert cascodes
+        assert benchgen.triode_by_design(cell) == cascodes, cell["cell"]
+
+
+def test_replica_margins_against_the_devices(tmp_path):
+    control = """.control
+set num_threads=1
+op
+let own_mldc_a = @m.xdut1.xmldc_a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut1.xmldc_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let own_mncc_xn = @m.xdut1.xmncc_xn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut1.xmncc_xn.msky130_fd_pr__nfet_01v8[vdsat]
+print own_mldc_a own_mncc_xn
+echo ophel-sizer: deck done
+.endc
+.end
+"""
+    point = run(tmp_path, circuit() + control)
+    assert point["triode1_mldc_a_v"] == pytest.approx(point["own_mldc_a"], abs=0.005)
+    assert point["margin1_mncc_xn_v"] == pytest.approx(point["own_mncc_xn"], abs=0.005)
 
 
 # FOLLOWER: a DC step against the AC figures
@@ -241,9 +315,9 @@ def test_tail_replica_against_the_device(bench, tmp_path):
 set num_threads=1
 op
 let own = @m.xdut1.xmta_3_0.msky130_fd_pr__nfet_01v8[vdsat]
-let replica = @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
+let replica = @m.xr1_mta_3_0.msky130_fd_pr__nfet_01v8[vdsat]
 let pair_own = @m.xdut1.xma1_3_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let pair_replica = @m.xrp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair_replica = @m.xr1_ma1_3_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print own replica pair_own pair_replica
 echo ophel-sizer: deck done
 .endc
@@ -269,7 +343,8 @@ def test_margin_takes_the_worse_sign():
 
 def test_replicas_watch_a_group_that_is_on():
     code = record()["transconductor"]["code_1mhz"]
-    groups = {int(k) for k in re.findall(r"xdut\S*\.(?:sa|tg)(\d+)\b", BENCH.read_text())}
+    text = BENCH.read_text() + built(REPLICAS_INCLUDE).read_text()
+    groups = {int(k) for k in re.findall(r"xdut\S*\.(?:sa|tg)(\d+)\b", text)}
     assert groups
     for k in groups:
         assert code >> k & 1, f"the replicas watch group {k}, which IS code {code} leaves off"

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from ophel_sizer import spice
@@ -147,3 +149,18 @@ def test_garbled_wrdata_fails(tmp_path, text, message):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="cannot read"):
         spice.read_wrdata(tmp_path / "none.txt", ["frequency"], 1)
+
+
+
+def test_stderr_notes_never_split_a_figure_line(tmp_path, monkeypatch):
+    # a stand-in ngspice that writes half a figure line, a note on stderr, then the rest
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf 'current = 1.0'\necho 'Note: gmin stepping' >&2\n"
+                    f"printf 'e-03\\n{spice.DONE}\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    result = spice.run(deck(""), tmp_path / "run", name="split", values=["current"])
+    assert result.values["current"] == pytest.approx(1e-3)
+    assert "Note: gmin stepping" in (tmp_path / "run" / "split.log").read_text()

@@ -28,8 +28,10 @@ def copy_of_the_project(target):
 
 def test_make_without_xschem_leaves_the_tree_clean(tmp_path):
     copy = copy_of_the_project(tmp_path / "project")
-    environment = dict(os.environ, PATH="/usr/bin:/bin")
+    folders = [folder for folder in os.environ["PATH"].split(os.pathsep) if not (Path(folder) / "xschem").exists()]
+    environment = dict(os.environ, PATH=os.pathsep.join(folders))
     assert shutil.which("xschem", path=environment["PATH"]) is None
+    assert shutil.which("make", path=environment["PATH"]), "make shares its folder with xschem"
     run = subprocess.run(["make", "-C", str(copy), f"VENV={VENV}", "-o", f"{VENV}/.installed",
                           "-o", "build/netlist/cfta1.json", "build/xschem/cfta1.sch"],
                          env=environment, capture_output=True, text=True)

@@ -155,19 +155,23 @@ def run(deck, folder, *, name="deck", values=(), files=(), progress=None, kit=No
     with _started_lock:
         _started.append(Started(path, library_loads(deck)))
 
+    # ngspice's notes on stderr would land inside the figure lines of a shared pipe, so
+    # stderr goes to its own file and is judged after the run.
     lines = []
+    errors = folder / f"{name}.err"
     try:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                   errors="replace")
+        with open(errors, "w") as error_file:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=subprocess.PIPE, stderr=error_file, text=True, errors="replace")
+            for line in process.stdout:
+                lines.append(line)
+                if progress and line.startswith(PROGRESS):
+                    progress(line[len(PROGRESS):].strip())
+            status = process.wait()
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
-    for line in process.stdout:
-        lines.append(line)
-        if progress and line.startswith(PROGRESS):
-            progress(line[len(PROGRESS):].strip())
-    status = process.wait()
-    log = "".join(lines)
+    output = "".join(lines)
+    log = output + errors.read_text(errors="replace")
     (folder / f"{name}.log").write_text(log)
 
     where = f"{path}"
@@ -183,7 +187,7 @@ def run(deck, folder, *, name="deck", values=(), files=(), progress=None, kit=No
     if missing:
         raise SpiceError(f"{where}: the run wrote no {', '.join(missing)}")
     try:
-        found = parse_values(log, list(values))
+        found = parse_values(output, list(values))
     except SpiceError as error:
         raise SpiceError(f"{where}: {error}") from None
     return Result(folder, log, found)
