@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, and rows 16 and 17 come from the first review of the CFTA cells.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, and rows 16 to 20 come from the first review of the CFTA cells.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,18 @@ A design review of the plan came before any design work, and a second reading of
      - minor
      - None yet, because no row of the specification bounds it and f is a current input. The sizing tool sizes the error amplifier and will take the offset into its budget.
      - ``test_follower_holds_f_at_vcm`` in ``tests/test_cfta_bench.py``, a listed miss.
+   * - 18
+     - Nothing looked for the end dummies or the ABBA order of the pair rows, so cells without the right-hand dummy of every pair row passed pytest, DRC and LVS.
+     - moderate
+     - The guard ring check also reads each pair row from the GDS (A and B fingers by their gate nets, dummies on the ring net) and requires a dummy at each end and whole ABBA units.
+     - Fault ``dummy_dropped`` in ``signoff/biquad.toml`` and the row cases of ``tests/test_guard_ring.py``. The check reads gate nets only, so two A fingers of different groups swapped would still pass.
+   * - 19
+     - The cfta bench read only the first x+ current of each cell, so cfta1's ``xn`` taken with the wrong sign (+52 uS instead of -52 uS, which inverts a feedback path of the biquad) passed pytest, DRC, LVS and sign-off.
+     - serious
+     - The bench prints the signed transconductance of every x output and the signed gain of every z and zc copy, and own rows hold each to its sign and to within 5 % of the unit's Gm or of 1 at every corner.
+     - Fault ``xn_sign_flipped`` (caught by ``gm1_xn_ratio``) and ``tests/test_cfta_bench.py``.
+   * - 20
+     - Halving the PMOS load cascodes (8 to 4 um) moved Gm by 0.4 % at tt and showed only in the diode-side cascode of the load mirror, which sits in triode by design.
+     - minor
+     - The bench prints vds - vdsat of every signal-path device at every corner and at ss cold. No figure crosses a bound under this fault at ss or ss cold, so it stays a listed miss until the headroom rows of the sizing tool bound the load and copy margins.
+     - Fault ``load_cascode_halved``, open in ``signoff/pending``, and the ZC-CFTA headroom note.

@@ -49,6 +49,8 @@ The three corners come from `signoff run signoff/biquad.toml` on the extracted c
 
 The layouts measure 20,856 um2 (`cfta1`) and 22,631 um2 (`cfta2`) in the same run, with 2.18 pF and 2.34 pF of extracted wiring capacitance.
 
+The bench also prints the signed transconductance of every x output, over the unit's Gm (the first x+ output of the cell), and the signed current gain of every z and zc copy. Own rows hold each ratio to -1 or +1 and each copy gain to 1, within 5 %, with its sign, so an output taken from the wrong side of a mirror fails sign-off. It also prints vds - vdsat of every signal-path device through replicas that `ophel_sizer.benchgen` writes from the cell netlists, and the ZC-CFTA headroom note lists every device under 50 mV at each corner and at ss cold.
+
 At ss and -40 C the tail node sits near 0.25 V at the low peak, which keeps the 0.2 V of the plan, and the pair drains keep 0.37 V over saturation. Gm spreads from 44 to 63 uS over the corners. The bias block of the biquad is meant to make Gm track 1/R, and here `ibias` is an ideal source.
 
 ## Cross-checks
@@ -63,4 +65,6 @@ At ss and -40 C the tail node sits near 0.25 V at the low peak, which keeps the 
 - The pair loads drive the diode and three or four copies, which is more than the three gates of the design review (see doc/design_review.rst).
 - Supply current is about 170 uA for the two cells at the 1 MHz code, before the bias block and the references.
 - The follower holds f about 26 mV below `vcm` at tt on the schematic netlist, which is the error amplifier's systematic offset. `test_follower_holds_f_at_vcm` asks for 5 mV and stands as a listed miss.
+- At ss the z-copy cascode MPOC_Z of both cells keeps less than the plan's 50 mV over saturation with z at `vref` and no signal (ZC-CFTA headroom note). The diode-side cascodes of the wide-swing mirrors sit in triode by design. The sizing tool must mend MPOC_Z.
+- Halving the width of the PMOS load cascodes moves no printed figure past a bound at ss or ss cold (`load_cascode_halved`, a listed miss of the sign-off faults). In `signoff sim` runs of the cfta bench on a copy with that patch applied, the margins of the load diodes and of the PMOS copies fell by about 45 mV at ss and 33 mV at ss cold, and no row bounds those margins yet.
 - The noise budget, the crossings other than ss cold, and mismatch are not run.
