@@ -41,14 +41,14 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # CELL NETLISTS FROM THE SIZING RECORD
-build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py layout/devices.json \
+build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py src/ophel_sizer/spice.py layout/devices.json \
                       $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cells $(RECORD) $* $@
 
 # SCHEMATICS, typed out and netlisted for LVS
 # Generated schematics stay in build/, and sign-off compares them with the committed ones.
 # `make views` copies them into xschem/ when a designer means to change the committed views.
-build/xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py
+build/xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py src/ophel_sizer/cellnet.py
 	$(PYTHON) -m ophel_sizer.schematic $< build/xschem/$*.sch --lvs build/xschem
 
 views: $(CELLS:%=build/xschem/%.sch)
@@ -86,7 +86,7 @@ build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/
 # build.json is written last, so it stands for the whole set.
 tables: build/tables/build.json
 
-build/tables/build.json: src/ophel_sizer/tables.py src/ophel_sizer/spice.py src/ophel_sizer/cellnet.py \
+build/tables/build.json: src/ophel_sizer/tables.py src/ophel_sizer/spice.py src/ophel_sizer/cellnet.py layout/devices.json \
                          signoff/biquad.limits.toml $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cli tables
 

@@ -93,7 +93,7 @@ A design review of the plan came before any design work, and a second reading of
      - One device file (``layout/devices.json``) gives every model's least size and size step to the netlist check and to the layout generator. The resistors start at l 0.51 um on a 0.01 um step, because an odd 5 nm length is drawn 5 nm long and would fail LVS.
      - ``tests/test_device_limits.py``: both checks refuse l 0.50 um and every off-grid size with the same message, and one Magic run draws both resistors at their least length with no DRC error.
    * - 17
-     - The follower holds f about 26 mV below ``vcm`` at tt on the schematic netlist, the systematic offset of its error amplifier.
+     - The follower holds f below ``vcm`` at tt on the schematic netlist by the systematic offset of its error amplifier, more than 5 mV.
      - minor
      - None yet, because no row of the specification bounds it and f is a current input. The sizing tool sizes the error amplifier and will take the offset into its budget.
      - ``test_follower_holds_f_at_vcm`` in ``tests/test_cfta_bench.py``, a listed miss.
@@ -103,12 +103,12 @@ A design review of the plan came before any design work, and a second reading of
      - The guard ring check also reads each pair row from the GDS (A and B fingers by their gate nets, dummies on the ring net) and requires a dummy at each end and whole ABBA units.
      - Fault ``dummy_dropped`` in ``signoff/biquad.toml`` and the row cases of ``tests/test_guard_ring.py``. The check reads gate nets only, so two A fingers of different groups swapped would still pass.
    * - 19
-     - The cfta bench read only the first x+ current of each cell, so cfta1's ``xn`` taken with the wrong sign (+52 uS instead of -52 uS, which inverts a feedback path of the biquad) passed pytest, DRC, LVS and sign-off.
+     - The cfta bench read only the first x+ current of each cell, so cfta1's ``xn`` taken with the wrong sign (which inverts a feedback path of the biquad) passed pytest, DRC, LVS and sign-off.
      - serious
      - The bench prints the signed transconductance of every x output and the signed gain of every z and zc copy, and own rows hold each to its sign and to within 5 % of the unit's Gm or of 1 at every corner.
      - Fault ``xn_sign_flipped`` (caught by ``gm1_xn_ratio``) and ``tests/test_cfta_bench.py``.
    * - 20
-     - Halving the PMOS load cascodes (8 to 4 um) moved Gm by 0.4 % at tt and showed only in the diode-side cascode of the load mirror, which sits in triode by design.
+     - Halving the PMOS load cascodes (8 to 4 um) changes Gm little and moves no bounded figure, although it lowers the margins of the load diodes and of the PMOS copies (ZC-CFTA cells note, Open points).
      - minor
      - The bench prints vds - vdsat of every signal-path device at every corner and at ss cold. No figure crosses a bound under this fault at ss or ss cold, so it stays a listed miss until the headroom rows of the sizing tool bound the load and copy margins.
      - Fault ``load_cascode_halved``, open in ``signoff/pending``, and the ZC-CFTA headroom note.

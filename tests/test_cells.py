@@ -275,8 +275,8 @@ def test_a_field_that_nothing_reads_is_refused():
 
 def test_output_named_twice():
     changed = record()
-    changed["cells"]["cfta2"]["zc"].append("xp")
-    with pytest.raises(cells.RecordError, match=r"cells\.cfta2: the output xp is repeated"):
+    changed["cells"]["cfta2"]["zc"].append("zc_hp")
+    with pytest.raises(cells.RecordError, match=r"cells\.cfta2: the output zc_hp is repeated"):
         cells.build(changed, "cfta1", "rec.json")
 
 
@@ -364,6 +364,20 @@ def test_bins_with_an_empty_pdk_root(tmp_path, monkeypatch):
         cellnet.check_bins(small_cell(), folder=tmp_path)
 
 
-def test_bins_with_a_kit_named_nokit(tmp_path):
-    with pytest.raises(spice.KitError, match="has no kit named nokit"):
-        cellnet.check_bins(small_cell(), kit=spice.find_kit(name="nokit"), folder=tmp_path)
+def test_bins_with_a_kit_named_nokit(tmp_path, monkeypatch):
+    find_kit = spice.find_kit
+    monkeypatch.setattr(spice, "find_kit", lambda: find_kit(name="nokit"))
+    with pytest.raises(cellnet.CellNetError, match="the model bins cannot be checked: .*has no kit named nokit"):
+        cellnet.check_bins(small_cell(), folder=tmp_path)
+
+
+@pytest.mark.parametrize("path, name", [("cells.cfta1.outputs", "g"), ("cells.cfta2.zc", "da")])
+def test_output_named_after_an_inner_net_is_refused(path, name):
+    broken = record()
+    cell = broken["cells"][path.split(".")[1]]
+    if path.endswith("outputs"):
+        cell["outputs"][0][0] = name
+    else:
+        cell["zc"][0] = name
+    with pytest.raises(cells.RecordError, match=f"{path}\\[0\\]: '{name}' is not"):
+        cells.check_record(broken, "rec.json")

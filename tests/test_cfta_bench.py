@@ -126,10 +126,12 @@ def test_bench_holds_the_record_levels(levels_point):
     assert levels_point["cin_control"] == pytest.approx(levels["cin_max_pf"] * 1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the follower holds f about 26 mV below vcm at tt "
-                                       "(the error amplifier's systematic offset), against the 5 mV asked here")
+@pytest.mark.xfail(strict=True, reason="listed miss: the follower holds f below vcm at tt by the error "
+                                       "amplifier's systematic offset, more than the 5 mV asked here")
 def test_follower_holds_f_at_vcm(levels_point):
-    assert levels_point["f_seen"] == pytest.approx(record()["levels"]["vcm"], abs=0.005)
+    offset = levels_point["f_seen"] - record()["levels"]["vcm"]
+    print(f"f - vcm at tt = {1000 * offset:.1f} mV")
+    assert abs(offset) < 0.005
 
 
 def test_headroom_reaches_both_peaks_in_each_cell(bench):
@@ -352,7 +354,13 @@ def test_replicas_watch_a_group_that_is_on():
 
 # COMPENSATION FIGURES OF THE CELLS NOTE
 
-NOTE = {"cc_pf": 2.5, "rz_kohm": 16.0}
+def note_figures():
+    """The compensation figures that the ZC-CFTA cells note states."""
+    text = (ROOT / "doc" / "cfta.md").read_text()
+    rz = re.search(r"Rz \(xhigh_po, ([\d.]+) kohm at tt\)", text)
+    cc = re.search(r"MOS capacitor of ([\d.]+) pF at its operating point", text)
+    assert rz and cc, "doc/cfta.md no longer states Rz and the compensation capacitor"
+    return {"rz_kohm": float(rz.group(1)), "cc_pf": float(cc.group(1))}
 
 
 def test_compensation_figures_of_the_note(tmp_path):
@@ -378,5 +386,6 @@ echo ophel-sizer: deck done
               "ac lin 1 1e6 1e6", "let cc_pf = abs(imag(i(vg))) / (2 * pi * 1e6) * 1e12", "print cc_pf",
               f"echo {spice.DONE}", ".endc", ".end"]
     figures = run(tmp_path / "parts", "\n".join(lines) + "\n")
-    assert figures["cc_pf"] == pytest.approx(NOTE["cc_pf"], rel=0.02)
-    assert figures["rz_kohm"] == pytest.approx(NOTE["rz_kohm"], rel=0.02)
+    note = note_figures()
+    assert figures["cc_pf"] == pytest.approx(note["cc_pf"], rel=0.02)
+    assert figures["rz_kohm"] == pytest.approx(note["rz_kohm"], rel=0.02)

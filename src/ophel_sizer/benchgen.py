@@ -196,6 +196,17 @@ def include(record, bench_text, cell_list, source="<record>"):
            "op"]
     out += [f"let {name} = {expression}" for name, expression in figures]
     out += [f"print {name}" for name, _ in figures]
+
+    # least signal-path margin of each cell, the figure that the headroom rows bound
+    for instance, cell, _ in instances(bench_text, by_name):
+        n = figure_index(instance)
+        margins = [name for name, _ in figures if name.startswith(f"margin{n}_")]
+        if not margins:
+            raise BenchError(f"{cell['cell']}: no signal-path device has a replica")
+        out.append(f"let headroom{n}_v = {margins[0]}")
+        out += [f"let headroom{n}_v = (headroom{n}_v + {name} - abs(headroom{n}_v - {name})) / 2"
+                for name in margins[1:]]
+        out.append(f"print headroom{n}_v")
     out.append(".endc")
     return "\n".join(out) + "\n"
 
@@ -218,7 +229,7 @@ def main(argv=None):
             print(f"error: {line}", file=sys.stderr)
         return 1
     path = cells.write(out, text)
-    margins = sum(line.startswith("print ") for line in text.splitlines())
+    margins = sum(line.startswith(("print margin", "print triode")) for line in text.splitlines())
     print(f"{path}: {margins} margins of {', '.join(cell['cell'] for cell in cell_list)}")
     return 0
 

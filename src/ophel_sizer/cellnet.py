@@ -192,7 +192,8 @@ def check_bins(cell, source="<cell>", kit=None, folder=None):
             halves = (sizes[:len(sizes) // 2], sizes[len(sizes) // 2:])
             reasons = [bins_load(half, kit, scratch) for half in halves]
             if reasons[0] is None and reasons[1] is None:
-                raise CellNetError(f"{source}: every size loads alone, and together they fail ({failure})")
+                raise CellNetError(f"{source}: both halves of the sizes load alone, "
+                                   f"and together they fail ({failure})")
             k = 0 if reasons[0] is not None else 1
             sizes, failure = halves[k], reasons[k]
     model, w, l = sizes[0]

@@ -13,6 +13,8 @@ SUPPLY = 1.8  # V, nominal
 CODE_BITS = 5
 FIXED_PORTS = ("vdd", "vss", "ibias", "vcm", "vref", "f", "z")
 NET = re.compile(r"[a-z][a-z0-9_]*")
+X_OUTPUT = re.compile(r"x[pn](_[a-z0-9]+)?")  # an output name can never be an inner net of the cell
+ZC_OUTPUT = re.compile(r"zc_[a-z0-9]+")
 
 
 class RecordError(ValueError):
@@ -179,8 +181,8 @@ def net_names(value, path, problems):
         problems.append(f"{path}: must be a list of net names")
         return
     for i, name in enumerate(value):
-        if not isinstance(name, str) or not NET.fullmatch(name):
-            problems.append(f"{path}[{i}]: {name!r} is not a net name")
+        if not isinstance(name, str) or not ZC_OUTPUT.fullmatch(name):
+            problems.append(f"{path}[{i}]: {name!r} is not a zc output name (zc_ and a suffix)")
 
 
 def output_list(value, path, problems):
@@ -192,8 +194,8 @@ def output_list(value, path, problems):
             problems.append(f"{path}[{i}]: {entry!r} is not a [net, sign] pair")
             continue
         name, sign = entry
-        if not isinstance(name, str) or not NET.fullmatch(name):
-            problems.append(f"{path}[{i}]: {name!r} is not a net name")
+        if not isinstance(name, str) or not X_OUTPUT.fullmatch(name):
+            problems.append(f"{path}[{i}]: {name!r} is not an x output name (xp or xn, and a suffix)")
         if sign not in ("+", "-"):
             problems.append(f"{path}[{i}]: sign {sign!r} is not + or -")
 

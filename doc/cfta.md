@@ -5,7 +5,7 @@ The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the
 ## Block diagram
 
 - **Current follower.** An NMOS-lvt error amplifier compares f with `vcm` and drives the shared gate g of the cascoded NMOS input device, which sinks IB plus the input current. IB comes from cascoded PMOS sources. Feeder copies of the input device drive wide-swing cascoded PMOS diodes, whose copies source IB plus If into z and each zc, where cascoded NMOS sinks take IB back. The follower is therefore non-inverting: current into f leaves z and zc. `cfta2` has three zc copies (HP, BR, AP) on two diodes, `cfta1` none.
-- **Loop compensation.** Rz (xhigh_po, 16.0 kohm at tt) in series with a MOS capacitor of 2.5 pF at its operating point at g gives the zero, and a small fixed MOS capacitor at f bounds the spread of the f-node pole. Both compensation figures come from `test_compensation_figures_of_the_note` in `tests/test_cfta_bench.py` (the capacitor at the gate voltage of the schematic netlist at tt, and the resistor alone). The loop is stable for a source capacitance at f from 0 to 0.5 pF, which is the stated maximum at `in`.
+- **Loop compensation.** Rz (xhigh_po, 16.0 kohm at tt) in series with a MOS capacitor of 2.5 pF at its operating point at g gives the zero, and a small fixed MOS capacitor at f bounds the spread of the f-node pole. Both compensation figures come from `test_compensation_figures_of_the_note` in `tests/test_cfta_bench.py` (the capacitor at the gate voltage of the schematic netlist at tt, and the resistor alone). The loop is stable for a source capacitance at f from 0 up to the record's maximum (`levels.cin_max_pf`), which is the stated maximum at `in`.
 - **Transconductor.** 31 units in groups of 1, 2, 4, 8 and 16, switched by `is_code[4:0]`. A unit is an ABBA quad of nfet_01v8_lvt fingers (W 0.42 um, L 2 um), one tail source per side, and an xhigh_po degeneration resistor between the two sources, so no DC current flows in the resistor and it costs no headroom. The code switches the tail gates between `ibias` and ground, so there is no series switch in the tail. Code 0 turns every tail off and parks z at `vref` through a transmission gate.
 - **Output mirrors.** The pair drains load wide-swing cascoded PMOS diodes. An x+ output is a PMOS copy of the z side less an NMOS copy of the reference side, and x- the reverse. Every ratio is made of repeated unit devices. The NMOS diodes drive two sinks at most.
 - **Bias.** `ibias` (the record's `bias.ibias_ua` into the cell) sets all NMOS sources through unit devices of the record's `bias.unit_n`. The PMOS bias and the cascode gates `vcn` and `vcp` come from long diodes fed by one bias unit each.
@@ -64,7 +64,7 @@ At ss and -40 C the tail node sits near 0.25 V at the low peak, which keeps the 
 - Step overshoot with 0.5 pF reaches 27 %, although the phase margin stays above 56 degrees. The overshoot includes the PMOS mirror after the loop.
 - The pair loads drive the diode and three or four copies, which is more than the three gates of the design review (see doc/design_review.rst).
 - Supply current is about 170 uA for the two cells at the 1 MHz code, before the bias block and the references.
-- The follower holds f about 26 mV below `vcm` at tt on the schematic netlist, which is the error amplifier's systematic offset. `test_follower_holds_f_at_vcm` asks for 5 mV and stands as a listed miss.
-- At ss the z-copy cascode MPOC_Z of both cells keeps less than the plan's 50 mV over saturation with z at `vref` and no signal (ZC-CFTA headroom note). The diode-side cascodes of the wide-swing mirrors sit in triode by design. The sizing tool must mend MPOC_Z.
+- The follower holds f below `vcm` at tt on the schematic netlist by the error amplifier's systematic offset, more than the 5 mV that `test_follower_holds_f_at_vcm` asks. That test stands as a listed miss and prints the offset it finds.
+- At ss the z-copy cascode mpoc_z (MPOC_z in the netlist) of both cells keeps less than the plan's 50 mV over saturation with z at `vref` and no signal (ZC-CFTA headroom note), so the rows `headroom1` and `headroom2` stand open. At the same corner the diode-side cascode MPDC0 sits deepest in triode while MPD0 and MPO_z keep a wide margin, which points at the PMOS cascode bias `vcp` sitting too far below `vdd`. The sizing tool re-sizes `bias.cascode_bias_p` and checks both devices again.
 - Halving the width of the PMOS load cascodes moves no printed figure past a bound at ss or ss cold (`load_cascode_halved`, a listed miss of the sign-off faults). In `signoff sim` runs of the cfta bench on a copy with that patch applied, the margins of the load diodes and of the PMOS copies fell by about 45 mV at ss and 33 mV at ss cold, and no row bounds those margins yet.
 - The noise budget, the crossings other than ss cold, and mismatch are not run.
