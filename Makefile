@@ -97,7 +97,7 @@ tables-slice: tables
 tables-doc: tables
 	$(PYTHON) -m ophel_sizer.cli tables-doc
 
-equations-doc: build/venv/.installed
+equations-doc: $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cli equations-doc
 
 # TESTS AND SIGN-OFF

@@ -112,3 +112,17 @@ def test_both_checks_refuse_the_same_size(tmp_path, cell, message):
 def test_both_checks_take_the_grid_sizes(tmp_path):
     cellnet.validate(mos_cell(1.005, 0.505))
     cellnet.validate(resistor_with("l", 0.52))
+
+
+@pytest.mark.parametrize("kind", ["pmos", "res"])
+def test_both_checks_refuse_a_device_in_the_wrong_row(tmp_path, kind):
+    cell = mos_cell(1.0, 1.0)
+    cell["rows"][0]["kind"] = kind
+    with pytest.raises(cellnet.CellNetError, match=rf"devices\[0\] \(MN\)\.row: an nfet cannot sit in the {kind} row n"):
+        cellnet.validate(cell)
+    netlist = tmp_path / "cell.json"
+    netlist.write_text(json.dumps(cell))
+    run = build(netlist, tmp_path, cell=cell["cell"])
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert re.search(rf"devices\[0\] \(MN\)\.row: a sky130_fd_pr__nfet_01v8 cannot sit in the {kind} row n",
+                     run.stderr), run.stderr

@@ -37,7 +37,7 @@ def test_point_against_direct_run(compared, device, figure, tolerance):
     assert table == pytest.approx(direct, rel=tolerance)
 
 
-SHORTEST = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+SHORTEST = {device: tables.Grid().device_lengths(device)[0] for device in tables.DEVICES}
 
 
 @pytest.fixture(scope="module")

@@ -19,6 +19,8 @@ def read_models(path=DEVICES):
 
 
 MODELS = read_models()
+ROW_OF = {model: entry["row"] for model, entry in json.loads(DEVICES.read_text()).items()}
+NOUN = {"nmos": "an nfet", "pmos": "a pfet", "res": "a resistor"}
 
 ROW_KINDS = ("nmos", "pmos", "res")
 DIRECTIONS = ("in", "out", "inout")
@@ -92,12 +94,8 @@ def validate(cell, source="<cell>"):
         if row not in rows:
             _fail(source, f"{where}.row", f"{row!r} is not a row of this cell")
         kind = rows[row]
-        if model.startswith("sky130_fd_pr__nfet") and kind != "nmos":
-            _fail(source, f"{where}.row", f"an nfet cannot sit in the {kind} row {row}")
-        if model.startswith("sky130_fd_pr__pfet") and kind != "pmos":
-            _fail(source, f"{where}.row", f"a pfet cannot sit in the {kind} row {row}")
-        if model.startswith("sky130_fd_pr__res") and kind != "res":
-            _fail(source, f"{where}.row", f"a resistor cannot sit in the {kind} row {row}")
+        if kind != ROW_OF[model]:
+            _fail(source, f"{where}.row", f"{NOUN[ROW_OF[model]]} cannot sit in the {kind} row {row}")
 
     for port in cell["ports"]:
         if port not in nets:
