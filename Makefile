@@ -4,8 +4,12 @@ PYTHON := $(VENV)/bin/python
 KIT := sky130A
 KIT_LIBRARY := $(PDK_ROOT)/$(KIT)/libs.tech/combined/sky130.lib.spice
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
-RECORD := specs/cfta_first_cut.json
+RECORD := specs/biquad.json
 CELLS := cfta1 cfta2
+
+# The design targets of the committed record. `make` sizes them again into build/, and sign-off
+# compares the two records, so the committed one is always the tool's own output.
+SIZING_ARGS := --f0 1e6 --q 1 --range 0.5e6 2e6 --idd 200e-6 --input-peak 5e-6
 
 # KIT
 # The kit comes from PDK_ROOT alone, so a missing or wrong PDK_ROOT stops every target but clean.
@@ -24,11 +28,12 @@ export PDK_ROOT
 # environment. A copy of the project (a sign-off fault run, for one) must run its own code.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all cells views tables tables-slice tables-doc equations-doc test pytest signoff clean magicrc FORCE
+.PHONY: all cells views tables tables-slice tables-doc equations-doc sizing predict check-predictions record sizing-doc \
+        test pytest signoff clean magicrc FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells tables
+all: cells tables sizing
 
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
        $(CELLS:%=build/xschem/%.sch) \
@@ -81,6 +86,35 @@ build/gds/%.gds: build/netlist/%.json layout/cell.tcl layout/netlist.tcl layout/
 	mkdir -p build/gds
 	CELL=$* NETLIST=$< OUT=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell.tcl </dev/null
 
+# SIZING
+# The tool sizes the targets into build/specs; `make record` copies the result over the
+# committed record when a designer means to change it.
+SIZING_SOURCES := src/ophel_sizer/sizing.py src/ophel_sizer/predict.py src/ophel_sizer/equations.py \
+                  src/ophel_sizer/lookup.py src/ophel_sizer/cells.py models/biquad_ideal.spice
+
+sizing: build/specs/biquad.json
+
+build/specs/biquad.json: build/tables/build.json $(SIZING_SOURCES) $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m ophel_sizer.cli size $(SIZING_ARGS) --out $@ > build/specs/sizing.txt || { cat build/specs/sizing.txt; exit 1; }
+	@tail -n 12 build/specs/sizing.txt
+
+record: build/specs/biquad.json
+	cp $< $(RECORD)
+
+# PREDICTIONS of the committed record, and their check against ngspice on the schematic netlists
+predict: build/tables/build.json $(VENV)/.installed
+	@mkdir -p build/predict
+	$(PYTHON) -m ophel_sizer.cli predict $(RECORD) --json build/predict/biquad.json > build/predict/biquad.txt; \
+	status=$$?; cat build/predict/biquad.txt; exit $$status
+
+check-predictions: $(CELLS:%=build/xschem/%.spice) build/tables/build.json benches/biquad_cells.sp $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.cli check-predictions $(RECORD) --json build/check/figures.json
+
+# The sizing note is committed, so it is rewritten only on request, from a committed tree.
+sizing-doc: sizing predict check-predictions
+	$(PYTHON) -m ophel_sizer.cli sizing-doc
+
 # DEVICE TABLES
 # One ngspice process for each corner of the locked limits, all corners at once.
 # build.json is written last, so it stands for the whole set.
@@ -106,8 +140,8 @@ test: pytest signoff
 pytest: cells tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells sizing
 	signoff run signoff/biquad.toml
 
 clean:
-	rm -rf build/netlist build/xschem build/gds build/signoff build/tables build/spice
+	rm -rf build/netlist build/xschem build/gds build/signoff build/tables build/spice build/specs build/predict build/check

@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, and rows 16 to 20 come from the first review of the CFTA cells.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, and rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,23 @@ A design review of the plan came before any design work, and a second reading of
      - minor
      - The bench prints vds - vdsat of every signal-path device at every corner and at ss cold. No figure crosses a bound under this fault at ss or ss cold, so it stays a listed miss until the headroom rows of the sizing tool bound the load and copy margins.
      - Fault ``load_cascode_halved``, open in ``signoff/pending``, and the ZC-CFTA headroom note.
+   * - 21
+     - The tables hold one width (5 um), and the record draws narrow devices. A pfet_01v8_lvt diode of W 0.42 um, L 1.5 um at 0.875 uA shows 0.743 V of VSG at ff in a direct run against 0.820 V from the table, and the pair finger (nfet_01v8_lvt, W 0.42 um, L 2 um) 9 % less gm, so the first predictions put Gm 6.6 % high at tt and 10.4 % high at ss, and a cascode bias sized from them left the IB source under 50 mV.
+     - serious
+     - The tables repeat their DC sweeps at W 0.42, 1 and 2 um, and the look-up interpolates the DC quantities in log W. Gate capacitance and noise are scaled from the table's width.
+     - ``tests/test_tables.py``: the narrow look-up against direct runs at W 0.42 and 1 um. The prediction check puts Gm within 1 % of ngspice at two codes.
+   * - 22
+     - The unit's Gm was first predicted as gm / (1 + gm R / 2), 6 % above a direct run of one unit (6.60 uS), because the pair's sources move against a body held at ``vss``.
+     - moderate
+     - Gm_unit = gm / (1 + (gm + gmbs) R / 2), with gmbs from the tables' VSB axis at the unit's source level.
+     - ``tests/test_check.py``: Gm at code 1 and at the 1 MHz code against ngspice, 10 % bounds.
+   * - 23
+     - The plan takes the 1 % level from the transconductor's linear range. On the first cut, one unit alone reaches 1 % THD at 7.4 uA of output, while the first cut's biquad probe reached 10.3 uA, because the loop suppresses the transconductor's distortion at f0/10.
+     - moderate
+     - The tool steps the biquad's two integrators in time with the unit's large-signal transfer from the tables and finds 10.8 uA for the first cut. The z1 window bounds it from the other side.
+     - ``tests/test_predict.py``: the first cut's 1 % level (15 %), THD at 5 uA (3 dB) and noise (30 %) against its biquad probe. The ``dr`` bench is not built.
+   * - 24
+     - All PMOS cascodes share ``vcp``. At ss the IB sources bound it from above and the z-copy cascode at the top of the z swing from below, and the window between them is under 10 mV wide at the input peak, so the first cut's ``vcp`` left MPOC_z 10 mV over saturation at ss and a longer degeneration (more z swing) closes the window.
+     - serious
+     - The tool places both cascode bias diodes where their level keeps the most room to the window's edges at ss, ss cold, tt and ff, and limits the degeneration to what leaves that room. The headroom rows now pass at every corner, with 62 mV at ss on the IB source as the least.
+     - Rows ``headroom1`` and ``headroom2`` of the ``cfta`` bench at tt, ss and ff on the extracted cells.

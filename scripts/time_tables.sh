@@ -5,7 +5,7 @@ set -eu
 cd "$(dirname "$0")/.."
 
 # ONE CORE FOR EACH CORNER
-corners=$(python3 -c 'import tomllib; print(len(tomllib.load(open("signoff/biquad.limits.toml", "rb"))["corner"]))')
+corners=$(PYTHONPATH=src build/venv/bin/python -c 'from ophel_sizer import tables; print(len(tables.table_corners()))')
 cores=$(python3 -c "import os; print(','.join(str(c) for c in sorted(os.sched_getaffinity(0))[:$corners]))")
 
 # CLEAN BUILD

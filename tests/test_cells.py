@@ -10,7 +10,7 @@ import pytest
 from ophel_sizer import cellnet, cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "specs" / "cfta_first_cut.json"
+RECORD = ROOT / "specs" / "biquad.json"
 
 
 def record():

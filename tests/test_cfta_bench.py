@@ -11,7 +11,7 @@ from ophel_sizer import benchgen, cellnet, cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cfta.sp"
-RECORD = ROOT / "specs" / "cfta_first_cut.json"
+RECORD = ROOT / "specs" / "biquad.json"
 KIT_INCLUDE = ROOT / "build" / "spice" / "kit.spice"
 LEVELS_INCLUDE = ROOT / "build" / "spice" / "cfta_levels.spice"
 REPLICAS_INCLUDE = ROOT / "build" / "spice" / "cfta_replicas.spice"

@@ -99,10 +99,11 @@ def tiny(tmp_path_factory):
     return folder, paths, spice.started()[before:]
 
 
-def test_one_model_load_per_corner(tiny):
+def test_one_model_load_per_deck(tiny):
+    # each corner: the full grid, the narrow widths at DC, and the resistors and capacitors
     _, paths, runs = tiny
-    assert len(runs) == 3
-    assert sorted(run.deck.parent.name for run in runs) == ["run_ff", "run_ss", "run_tt"]
+    assert sorted(run.deck.parent.name for run in runs) == sorted(
+        f"run_{corner}{kind}" for corner in ("tt", "ss", "ff") for kind in ("", "_narrow", "_passives"))
     assert all(run.libraries == 1 for run in runs)
     for path, name in zip(paths, ["tt", "ss", "ff"]):
         assert tables.load(path).meta["corner"] == name
@@ -379,3 +380,32 @@ def test_command_line_reports_a_range_error(capsys):
     assert cli.main(["look-up", "nfet_01v8", "tt", "id_w", "--gm-id", "10", "--l", "9", "--vds", "0.5",
                      "--folder", str(SLICE)]) == 1
     assert "error: nfet_01v8 at tt: l = 9 um is outside the table" in capsys.readouterr().err
+
+
+# NARROW WIDTHS
+
+@pytest.fixture(scope="module", params=[0.42, 1.0], ids=["w0.42", "w1"])
+def compared_narrow(request, tmp_path_factory):
+    run = tmp_path_factory.mktemp(f"narrow_{request.param:g}")
+    return crosscheck.compare(built_folder(), run, corner="tt", gm_id=12, l=2.0, vds=0.6, vsb=0.35,
+                              width=request.param)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("figure, tolerance", [("id", 0.03), ("gm", 0.03), ("gm_id", 0.03), ("vdsat", 0.03)])
+def test_narrow_width_against_direct_run(compared_narrow, device, figure, tolerance):
+    table, direct = compared_narrow[device][figure]
+    assert table == pytest.approx(direct, rel=tolerance)
+
+
+def test_narrow_width_moves_the_gate_voltage():
+    # the reason for the narrow sweeps: at W 0.42 um the table width would place VGS tens of mV off
+    wide = lookup.at_current("pfet_01v8_lvt", "tt", id_w=0.875e-6 / 0.42, l=2.0, vds=0.6, folder=built_folder())
+    narrow = lookup.at_current("pfet_01v8_lvt", "tt", id_w=0.875e-6 / 0.42, l=2.0, vds=0.6, w=0.42,
+                               folder=built_folder())
+    assert abs(wide["vgs"] - narrow["vgs"]) > 0.02
+
+
+def test_width_below_the_narrowest_is_refused():
+    with pytest.raises(lookup.LookUpError, match="below the narrowest table width"):
+        lookup.at_current("nfet_01v8", "tt", id_w=1e-6, l=1.0, vds=0.6, w=0.3, folder=built_folder())

@@ -64,7 +64,7 @@ def field(record, path, source):
 
 # RECORD CHECK
 # Every field of the record has a check below, and a field without one is refused, so the
-# record holds nothing that the cells or the bench levels do not read.
+# record holds nothing that the cells, the bench levels or the predictions do not read.
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
@@ -200,7 +200,12 @@ def output_list(value, path, problems):
             problems.append(f"{path}[{i}]: sign {sign!r} is not + or -")
 
 
-CELL_FIELDS = {"about": note, "zc": net_names, "outputs": output_list}
+@optional
+def scale(value, path, problems):
+    units(value, path, problems)
+
+
+CELL_FIELDS = {"about": note, "zc": net_names, "outputs": output_list, "scale": scale}
 
 
 def cell_table(value, path, problems):
@@ -223,8 +228,30 @@ def direction(value, path, problems):
         problems.append(f"{path}: {value!r} is not one of {', '.join(cellnet.DIRECTIONS)}")
 
 
+def frequency_pair(value, path, problems):
+    if (not isinstance(value, list) or len(value) != 2 or not all(is_number(v) and v > 0 for v in value)
+            or not value[0] < value[1]):
+        problems.append(f"{path}: {value!r} is not a rising pair of frequencies in Hz")
+
+
+def plates(value, path, problems):
+    walk(value, {"side_um": length, "count": units}, path, problems)
+
+
+def optional_table(shape):
+    def check(value, path, problems):
+        walk(value, shape, path, problems)
+    check.optional = True
+    return check
+
+
 RECORD_FIELDS = {
     "status": note,
+    "generator": optional_table({"tool": note, "command": note}),
+    "targets": optional_table({"f0_hz": positive("Hz"), "q": positive("Q"), "range_hz": frequency_pair,
+                               "idd_a": positive("A"), "input_peak_a": positive("A"), "k": units}),
+    "capacitors": optional_table({"c1": positive("F"), "c2": positive("F"), "c1_plates": plates,
+                                  "c2_plates": plates}),
     "levels": {"vcm": level, "vref": level, "cin_max_pf": positive("pF")},
     "ports": {name: direction for name in FIXED_PORTS + ("is_code",)},
     "bias": {
@@ -233,6 +260,7 @@ RECORD_FIELDS = {
         "unit_p": size("pfet", current_ua=positive("uA")),
         "cascode_bias_n": size("nfet"),
         "cascode_bias_p": size("pfet"),
+        "reference": optional_table({"ratio": units, "resistor": size("resistor")}),
     },
     "follower": {
         "ib_units": units,
@@ -359,17 +387,21 @@ def follower(b, record, source, zc_outputs):
 
 # TRANSCONDUCTOR
 
-def unit_rows(record, source):
-    """Units of the transconductor as (group, index), cut into pair rows and tail rows."""
+def unit_rows(record, source, scale=1):
+    """Units of the transconductor as (group, index), cut into pair rows and tail rows.
+
+    A cell of scale k has k units for each unit of the IS code, so its Gm is k times that of a
+    cell of scale 1 at every code.
+    """
     groups = field(record, "transconductor.groups", source)
-    units = [(k, u) for k, size in enumerate(groups) for u in range(size)]
+    units = [(k, u) for k, size in enumerate(groups) for u in range(size * scale)]
     per_pair = field(record, "transconductor.units_per_pair_row", source)
     per_tail = field(record, "transconductor.units_per_tail_row", source)
     return ([units[i:i + per_pair] for i in range(0, len(units), per_pair)],
             [units[i:i + per_tail] for i in range(0, len(units), per_tail)])
 
 
-def transconductor(b, record, source, outputs):
+def transconductor(b, record, source, outputs, scale=1):
     def t_(path):
         return field(record, f"transconductor.{path}", source)
 
@@ -377,7 +409,7 @@ def transconductor(b, record, source, outputs):
     logic = {kind: field(record, f"logic.{kind}", source) for kind in ("n", "p", "park_n", "park_p")}
     pair, deg = t_("pair"), t_("degeneration")
     groups = t_("groups")
-    pair_rows, tail_rows = unit_rows(record, source)
+    pair_rows, tail_rows = unit_rows(record, source, scale)
     units = [unit for row_units in pair_rows for unit in row_units]
 
     # pair rows, ABBA units, a dummy at each end
@@ -466,7 +498,8 @@ def build(record, name, source="<record>"):
     groups = field(record, "transconductor.groups", source)
 
     b = Builder(name, source)
-    pair_rows, tail_rows = unit_rows(record, source)
+    scale_ = spec.get("scale", 1)
+    pair_rows, tail_rows = unit_rows(record, source, scale_)
 
     # FLOORPLAN, bottom to top
     for r in range(len(tail_rows)):
@@ -482,7 +515,7 @@ def build(record, name, source="<record>"):
 
     bias(b, record, source)
     follower(b, record, source, zc)
-    transconductor(b, record, source, outputs)
+    transconductor(b, record, source, outputs, scale_)
 
     fixed = field(record, "ports", source)
     codes = [code_port(k) for k in range(len(groups))]

@@ -13,7 +13,7 @@ SLICE_VSB = (0.15, 0.35)
 
 
 def command_tables(args):
-    names = args.corner or list(tables.corners())
+    names = args.corner or tables.table_corners()
     tables.build_all(names, args.folder)
 
 
@@ -41,13 +41,23 @@ def command_outputs(args):
     print(json.dumps(data, indent=2) if args.json else equations.text_table(data))
 
 
+def command_sizing_doc(args):
+    from ophel_sizer import sizingdoc
+    try:
+        print(f"wrote {sizingdoc.write(args.out)}")
+    except sizingdoc.DocError as error:
+        print(f"error: {error}", file=sys.stderr)
+        raise SystemExit(1) from None
+
+
 def command_equations_doc(args):
     from ophel_sizer import paper
     print(f"wrote {paper.write(args.out)}")
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="ophel-sizer")
+    top = argparse.ArgumentParser(prog="ophel-sizer", epilog="also: size, predict and check-predictions, "
+                                  "each with its own --help")
     commands = top.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser("tables", help="build the device tables, one ngspice process a corner")
@@ -84,13 +94,26 @@ def parser():
     outputs.add_argument("--json", action="store_true")
     outputs.set_defaults(run=command_outputs)
 
+    sizing_note = commands.add_parser("sizing-doc", help="doc/sizing.md from the record, the predictions and the check")
+    sizing_note.add_argument("--out", type=Path, default=tables.ROOT / "doc" / "sizing.md")
+    sizing_note.set_defaults(run=command_sizing_doc)
+
     note = commands.add_parser("equations-doc", help="doc/equations.md from the netlist and the paper's equations")
     note.add_argument("--out", type=Path, default=tables.ROOT / "doc" / "equations.md")
     note.set_defaults(run=command_equations_doc)
     return top
 
 
+# Commands with their own argument parsers
+OWN_PARSERS = {"size": "sizing", "predict": "predict", "check-predictions": "check"}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in OWN_PARSERS:
+        import importlib
+        sys.stdout.reconfigure(line_buffering=True)
+        return importlib.import_module(f"ophel_sizer.{OWN_PARSERS[argv[0]]}").main(argv[1:])
     args = parser().parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
     try:

@@ -50,7 +50,7 @@ def direct_deck(kit, corner_, points, width, l, vds, vsb):
     return "\n".join(lines) + "\n"
 
 
-def compare(folder, run_folder, corner="tt", gm_id=10.0, l=1.0, vds=0.5, vsb=0.2, devices=tables.DEVICES):
+def compare(folder, run_folder, corner="tt", gm_id=10.0, l=1.0, vds=0.5, vsb=0.2, devices=tables.DEVICES, width=None):
     """{device: {figure: (from the table, from the direct run)}} at one gm/ID, L, VDS and VSB.
 
     Noise is compared as the total drain noise at 10 kHz and 100 kHz (thermal plus flicker),
@@ -59,8 +59,10 @@ def compare(folder, run_folder, corner="tt", gm_id=10.0, l=1.0, vds=0.5, vsb=0.2
     with the flicker noise carried on from the table's slope between 10 kHz and 100 kHz.
     """
     table = lookup.table(corner, folder)
-    width = table.meta["width_um"]
-    looked = {device: {q: lookup.look_up(device, corner, q, gm_id=gm_id, l=l, vds=vds, vsb=vsb, folder=folder)
+    narrow = width is not None and width < table.meta["width_um"]
+    width = width if narrow else table.meta["width_um"]
+    looked = {device: {q: lookup.look_up(device, corner, q, gm_id=gm_id, l=l, vds=vds, vsb=vsb,
+                                         w=width if narrow else None, folder=folder)
                        for q in lookup.QUANTITIES}
               for device in devices}
     points = [(device, looked[device]["vgs"]) for device in devices]

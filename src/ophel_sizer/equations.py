@@ -208,8 +208,8 @@ def check_floating(block):
         raise EquationError(f"floating node {', '.join(floating)}: no R, C or voltage-source path to ground")
 
 
-def solve(block, values=None):
-    """Output currents over the input current, for every output port."""
+def solve(block, values=None, into=None):
+    """Output currents over the current into the input port (or into the node `into`), for every output port."""
     check_floating(block)
     nodes = sorted(({node for e in block.elements for node in e.nodes} | set(block.ports)) - {"0"})
     sources = [e.name for e in block.elements if e.kind == "V"] + [f"sense_{p}" for p in block.ports[1:]]
@@ -254,13 +254,21 @@ def solve(block, values=None):
         column = branch[f"sense_{port}"]
         matrix[row[port], column] += 1
         matrix[column, row[port]] += 1
-    rhs[row[block.ports[0]]] = 1
+    into = block.ports[0] if into is None else into
+    if into not in row:
+        raise EquationError(f"the block has no node {into}")
+    rhs[row[into]] = 1
 
     try:
         solution = matrix.LUsolve(rhs)
     except (ValueError, ZeroDivisionError):
         raise EquationError("the nodal equations have no single solution (is a node tied only to sources?)") from None
     return {port: sympy.cancel(solution[branch[f"sense_{port}"]]) for port in block.ports[1:]}
+
+
+def transfer_from(block, node, values=None):
+    """Every output over a unit current into one node of the block, the input port or an inner node."""
+    return solve(block, values, into=node)
 
 
 def common_denominator(transfers):

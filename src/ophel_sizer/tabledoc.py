@@ -134,7 +134,7 @@ def write(folder, doc):
         commit=commit, meta=first.meta, tables=loaded, grid=grid, record=record,
         reference=REFERENCE, reference_rows=reference_rows(loaded, folder), check=CHECK,
         check_rows=checked, overlap=overlap, widths=WIDTHS,
-        width_rows=width_rows, devices=tables.DEVICES,
+        width_rows=width_rows, devices=tables.DEVICES, narrow=[f"{w:g}" for w in tables.Grid().narrow],
         plot_lengths=PLOT_LENGTHS, plot_vds=PLOT_VDS, plot_vsb=PLOT_VSB,
         size_mb=sum(table.path.stat().st_size for table in loaded.values()) / 1e6)
     path = doc / "tables.md"

@@ -8,7 +8,8 @@ import time
 import tomllib
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,7 @@ from ophel_sizer import cellnet, spice
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "biquad.limits.toml"
 FOLDER = ROOT / "build" / "tables"
-FORMAT = 1
+FORMAT = 2
 
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 QUANTITIES = ("id", "gm", "gds", "vdsat", "vth", "cgg", "sth", "sfl10k", "sfl100k")
@@ -37,11 +38,27 @@ class Corner:
     name: str
     process: str
     temp: float
+    rescap: str = "tt"  # section of the combined library that holds this corner's resistors and capacitors
+    vdd: float = 1.8
+
+
+# resistor and capacitor settings of a corner: section of the combined library
+RESCAP = {(None, None): "tt", ("high", "high"): "hh", ("low", "low"): "ll", ("high", "low"): "hl", ("low", "high"): "lh"}
 
 
 def corners(limits=LIMITS):
     """The corners of the locked limits, by name."""
     limits = Path(limits)
+    try:
+        stamp = limits.stat().st_mtime_ns
+    except OSError as error:
+        raise TableError(f"{limits}: cannot read ({error.strerror})") from None
+    return dict(_corners(str(limits), stamp))
+
+
+@lru_cache(maxsize=16)
+def _corners(path, stamp):
+    limits = Path(path)
     try:
         data = tomllib.loads(limits.read_text())
     except OSError as error:
@@ -51,7 +68,12 @@ def corners(limits=LIMITS):
     found = {}
     for entry in data.get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]))
+            settings = (entry.get("res"), entry.get("cap"))
+            if settings not in RESCAP:
+                raise TableError(f"{limits}: corner {entry['name']}: res = {settings[0]!r} and cap = {settings[1]!r} "
+                                 f"are not a resistor and capacitor corner of the kit")
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]), RESCAP[settings],
+                                          float(entry.get("vdd", 1.8)))
         except KeyError as error:
             raise TableError(f"{limits}: a corner has no {error.args[0]}") from None
     if not found:
@@ -59,11 +81,20 @@ def corners(limits=LIMITS):
     return found
 
 
+# The tail headroom of the pairs binds at slow devices and -40 C, which no locked corner has.
+CROSSINGS = {"ss_cold": Corner("ss_cold", "ss", -40.0, "hh", 1.62)}
+
+
 def corner(name, limits=LIMITS):
-    known = corners(limits)
+    known = corners(limits) | CROSSINGS
     if name not in known:
-        raise TableError(f"corner {name!r} is not one of {', '.join(known)} ({Path(limits).name})")
+        raise TableError(f"corner {name!r} is not one of {', '.join(known)} ({Path(limits).name} and the crossings)")
     return known[name]
+
+
+def table_corners(limits=LIMITS):
+    """The corners that the tables are built for: those of the locked limits, then the crossings."""
+    return list(corners(limits)) + list(CROSSINGS)
 
 
 # GRID
@@ -76,11 +107,12 @@ def steps(start, stop, step):
 @dataclass(frozen=True)
 class Grid:
     devices: tuple = DEVICES
-    lengths: tuple = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+    lengths: tuple = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0)
     vgs: tuple = steps(0.0, 1.8, 0.025)
     vds: tuple = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8)
     vsb: tuple = (0.0, 0.15, 0.35, 0.6, 0.9)
     width: float = 5.0  # um, nf = 1
+    narrow: tuple = (0.42, 1.0, 2.0)  # um, DC quantities only
     ac_hz: float = 1e6
     noise_hz: tuple = (1e4, 1e5)
 
@@ -91,6 +123,10 @@ class Grid:
     def instances(self):
         """(device, length) of every instance, in deck order."""
         return [(device, l) for device in self.devices for l in self.device_lengths(device)]
+
+    def narrow_instances(self):
+        """(device, length, width) of every instance of the narrow-width deck, in deck order."""
+        return [(device, l, w) for device, l in self.instances() for w in self.narrow]
 
 
 def is_pmos(device):
@@ -195,6 +231,75 @@ def deck(grid, corner_, kit):
     return "\n".join(lines) + "\n"
 
 
+# NARROW WIDTHS
+# The full grid is drawn at one width. A narrow device shifts its threshold and mobility, by
+# some tens of mV of VGS at W = 0.42 um, so the DC quantities are swept again at the widths of
+# Grid.narrow. That deck has no noise or AC grid, whose run time grows with every instance.
+
+def narrow_deck(grid, corner_, kit):
+    instances = grid.narrow_instances()
+    dc = [param(k, device, q) for k, (device, _, _) in enumerate(instances) for q in DC_QUANTITIES]
+    start, stop = grid.vgs[0], grid.vgs[-1]
+    step = (stop - start) / (len(grid.vgs) - 1)
+    lines = [f"* gm/ID tables at narrow widths, {corner_.name}",
+             kit.lib_line(corner_.process),
+             f".temp {corner_.temp:g}",
+             "",
+             "* BIAS",
+             "vgs gn 0 0",
+             "egp gp 0 gn 0 -1",
+             "vds dn 0 0",
+             "edp dp 0 dn 0 -1",
+             "vsb sb 0 0",
+             "ebn bn 0 sb 0 -1",
+             "ebp bp 0 sb 0 1",
+             "",
+             "* DEVICES"]
+    for k, (device, l, w) in enumerate(instances):
+        side = "p" if is_pmos(device) else "n"
+        lines.append(f"x{k} d{side} g{side} 0 b{side} sky130_fd_pr__{device} W={w:g} L={l:g} nf=1")
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              "set wr_vecnames",
+              "set wr_singlescale",
+              "set appendwrite",
+              "save " + " ".join(dc),
+              f"foreach sbias {words(grid.vsb)}",
+              "  alter vsb dc = $sbias",
+              f"  foreach dbias {words(grid.vds)}",
+              "    alter vds dc = $dbias",
+              f"    dc vgs {start:g} {stop:g} {step:g}",
+              "    wrdata narrow.txt " + " ".join(dc),
+              "    destroy all",
+              "  end",
+              "end",
+              f"echo {spice.DONE}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def assemble_narrow(grid, folder):
+    """Arrays of shape (L, W, VSB, VDS, VGS) of the DC quantities at the narrow widths."""
+    instances = grid.narrow_instances()
+    dc = [param(k, device, q) for k, (device, _, _) in enumerate(instances) for q in DC_QUANTITIES]
+    n_vsb, n_vds, n_vgs = len(grid.vsb), len(grid.vds), len(grid.vgs)
+    data = spice.read_wrdata(folder / "narrow.txt", ["v-sweep"] + dc, n_vgs)
+    if data.shape[0] != n_vsb * n_vds:
+        raise TableError(f"{folder / 'narrow.txt'}: {data.shape[0]} sweeps, not {n_vsb * n_vds}")
+    if not np.allclose(data[:, :, 0], np.array(grid.vgs)[None, :], atol=1e-9):
+        raise TableError(f"{folder / 'narrow.txt'}: the sweep does not follow the VGS grid")
+    data = data[:, :, 1:].reshape(n_vsb, n_vds, n_vgs, len(instances), len(DC_QUANTITIES))
+    found = {}
+    for k, (device, l, w) in enumerate(instances):
+        row = found.setdefault(device, {q: {} for q in DC_QUANTITIES})
+        for i, q in enumerate(DC_QUANTITIES):
+            row[q].setdefault(l, []).append(np.abs(data[..., k, i]))
+    return {device: {q: np.array([np.array(per_l[l]) for l in sorted(per_l)]) for q, per_l in row.items()}
+            for device, row in found.items()}
+
+
 # PARSE
 
 def assemble(grid, folder):
@@ -236,6 +341,69 @@ def assemble(grid, folder):
     return {device: {q: np.array(v) for q, v in row.items()} for device, row in tables.items()}
 
 
+# PASSIVES
+# Resistors and MIM capacitors are measured at two sizes each in the corner's resistor and
+# capacitor section, so that the end resistance and the edge growth of the MIM come out too.
+
+RESISTORS = ("res_xhigh_po_0p35", "res_high_po_0p35")
+RESISTOR_LENGTHS = (5.0, 20.0)  # um
+MIM_SIDES = (10.0, 40.0)  # um, square plates
+PASSIVE_VOLTS = 0.5
+
+
+def passives_deck(corner_, kit):
+    lines = [f"* resistors and MIM capacitors, {corner_.name}",
+             kit.lib_line(corner_.rescap),
+             f".temp {corner_.temp:g}",
+             f"vr r 0 {PASSIVE_VOLTS:g}",
+             "vc c 0 0 ac 1"]
+    names = []
+    for model in RESISTORS:
+        for k, l in enumerate(RESISTOR_LENGTHS):
+            lines += [f"v{model}_{k} r r{model}_{k} 0",
+                      f"x{model}_{k} r{model}_{k} 0 0 sky130_fd_pr__{model} l={l:g} mult=1"]
+    for k, side in enumerate(MIM_SIDES):
+        lines += [f"vmim_{k} c cm{k} 0", f"xmim_{k} cm{k} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g} mult=1"]
+    lines += [".control", "set num_threads=1", "op"]
+    for model in RESISTORS:
+        for k in range(len(RESISTOR_LENGTHS)):
+            lines.append(f"let r_{model}_{k} = {PASSIVE_VOLTS:g} / i(v{model}_{k})")
+            lines.append(f"print r_{model}_{k}")
+            names.append(f"r_{model}_{k}")
+    lines.append("ac lin 1 1e6 1e6")
+    for k in range(len(MIM_SIDES)):
+        lines.append(f"let c_mim_{k} = imag(i(vmim_{k})) / (2 * pi * 1e6)")
+        lines.append(f"print c_mim_{k}")
+        names.append(f"c_mim_{k}")
+    lines += [f"echo {spice.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def fit_passives(values):
+    """Ohms per um of length and end resistance of each resistor, and the MIM's area capacitance and edge growth."""
+    found = {}
+    (l_short, l_long) = RESISTOR_LENGTHS
+    for model in RESISTORS:
+        short, long_ = abs(values[f"r_{model}_0"]), abs(values[f"r_{model}_1"])
+        per_um = (long_ - short) / (l_long - l_short)
+        if not per_um > 0:
+            raise TableError(f"{model}: the longer resistor is not the larger ({short:g} and {long_:g} ohm)")
+        found[model] = {"ohm_per_um": per_um, "end_ohm": short - per_um * l_short}
+    (a_side, b_side) = MIM_SIDES
+    root_a, root_b = math.sqrt(abs(values["c_mim_0"])), math.sqrt(abs(values["c_mim_1"]))
+    slope = (root_b - root_a) / (b_side - a_side)
+    if not slope > 0:
+        raise TableError(f"cap_mim_m3_1: the larger plate is not the larger capacitor")
+    found["cap_mim_m3_1"] = {"f_per_um2": slope ** 2, "edge_um": root_a / slope - a_side}
+    return found
+
+
+def measure_passives(corner_, folder, kit):
+    deck, names = passives_deck(corner_, kit)
+    result = spice.run(deck, folder, name="passives", values=names, kit=kit)
+    return fit_passives(result.values)
+
+
 # BUILD
 
 def meta_for(grid, corner_, kit, seconds, stamp):
@@ -245,7 +413,12 @@ def meta_for(grid, corner_, kit, seconds, stamp):
             "generator": "ophel-sizer tables (src/ophel_sizer/tables.py)"}
 
 
-def commit():
+BUILT_FROM = ("src", "signoff", "Makefile", "pyproject.toml")
+DESIGN = BUILT_FROM + ("specs", "benches", "models", "layout")
+
+
+def commit(paths=BUILT_FROM):
+    """The short commit, marked +changes when any of the paths holds an uncommitted change."""
     try:
         run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
@@ -253,20 +426,23 @@ def commit():
     if run.returncode != 0:
         return "unknown"
     # Only changes to what the tables are built from mark the stamp, new files under src among them.
-    status = subprocess.run(["git", "status", "--porcelain", "--", "src", "signoff", "Makefile", "pyproject.toml"],
+    status = subprocess.run(["git", "status", "--porcelain", "--", *paths],
                             cwd=ROOT, capture_output=True, text=True)
     if status.returncode != 0:
         return "unknown"
     return run.stdout.strip() + ("+changes" if status.stdout.strip() else "")
 
 
-def write(path, grid, tables, meta):
+def write(path, grid, tables, meta, narrow):
     arrays = {"vgs": np.array(grid.vgs), "vds": np.array(grid.vds), "vsb": np.array(grid.vsb),
               "meta": np.array(json.dumps(meta, sort_keys=True))}
     for device, values in tables.items():
         arrays[f"{device}/l"] = np.array(grid.device_lengths(device))
         for q, array in values.items():
             arrays[f"{device}/{q}"] = array
+        arrays[f"{device}/narrow_w"] = np.array(grid.narrow, dtype=float)
+        for q, array in narrow[device].items():
+            arrays[f"{device}/narrow_{q}"] = array
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial.npz")
     np.savez_compressed(partial, **arrays)
@@ -286,9 +462,16 @@ def build(name, folder=FOLDER, grid=Grid(), limits=LIMITS, kit=None, log=print):
     spice.run(deck(grid, corner_, kit), run_folder, name="tables", files=("dc.txt", "noise.txt", "ac.txt"),
               progress=lambda line: log(f"tables {name}: {line}"), kit=kit)
     tables = assemble(grid, run_folder)
+    narrow_folder = folder / f"run_{name}_narrow"
+    spice.run(narrow_deck(grid, corner_, kit), narrow_folder, name="narrow", files=("narrow.txt",), kit=kit)
+    narrow = assemble_narrow(grid, narrow_folder)
+    passives = measure_passives(corner_, folder / f"run_{name}_passives", kit)
     seconds = time.monotonic() - begin
     path = folder / f"{name}.npz"
-    write(path, grid, tables, meta_for(grid, corner_, kit, seconds, stamp))
+    meta = meta_for(grid, corner_, kit, seconds, stamp)
+    meta["passives"] = passives
+    meta["rescap"] = corner_.rescap
+    write(path, grid, tables, meta, narrow)
     log(f"tables {name}: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} in {seconds:.0f} s")
     return path
 
@@ -322,6 +505,7 @@ class Table:
     vsb: np.ndarray
     lengths: dict
     values: dict
+    narrow: dict = field(default_factory=dict)  # device: {"w": widths, quantity: (L, W, VSB, VDS, VGS)}
 
     @property
     def corner(self):
@@ -357,7 +541,7 @@ def load(path):
     devices = sorted({key.split("/")[0] for key in arrays if "/" in key})
     if not devices:
         raise TableError(f"{path}: no devices")
-    lengths, values = {}, {}
+    lengths, values, narrow = {}, {}, {}
     for device in devices:
         if f"{device}/l" not in arrays:
             raise TableError(f"{path}: {device} has no lengths")
@@ -379,7 +563,23 @@ def load(path):
                 raise TableError(f"{path}: {key} holds a zero, which its logarithmic interpolation cannot take")
             values[device][q] = array
         lengths[device] = l
-    return Table(path, meta, axes["vgs"], axes["vds"], axes["vsb"], lengths, values)
+        if f"{device}/narrow_w" not in arrays:
+            raise TableError(f"{path}: {device} has no narrow widths")
+        widths = np.asarray(arrays[f"{device}/narrow_w"], dtype=float)
+        if widths.ndim != 1 or not np.all(np.diff(widths) > 0) or not widths[-1] < meta["width_um"]:
+            raise TableError(f"{path}: {device}/narrow_w is not a rising list below the table width")
+        narrow[device] = {"w": widths}
+        for q in DC_QUANTITIES:
+            key = f"{device}/narrow_{q}"
+            if key not in arrays:
+                raise TableError(f"{path}: {device} has no narrow {q}")
+            array = np.asarray(arrays[key], dtype=float)
+            if array.shape != (shape[0], len(widths)) + shape[1:]:
+                raise TableError(f"{path}: {key} has shape {array.shape}, not {(shape[0], len(widths)) + shape[1:]}")
+            if not np.all(np.isfinite(array)) or np.any(array < 0) or (q in LOGARITHMIC and np.any(array == 0)):
+                raise TableError(f"{path}: {key} holds a value that is negative, zero or not a number")
+            narrow[device][q] = array
+    return Table(path, meta, axes["vgs"], axes["vds"], axes["vsb"], lengths, values, narrow)
 
 
 # SLICE
@@ -399,6 +599,11 @@ def cut(table, path, devices, lengths, vds, vsb):
         for q in QUANTITIES:
             array = table.values[device][q][np.ix_(pick_l, pick_vsb, pick_vds, range(len(table.vgs)))]
             arrays[f"{device}/{q}"] = array
+        narrow = table.narrow[device]
+        arrays[f"{device}/narrow_w"] = narrow["w"]
+        for q in DC_QUANTITIES:
+            arrays[f"{device}/narrow_{q}"] = narrow[q][np.ix_(pick_l, range(len(narrow["w"])), pick_vsb, pick_vds,
+                                                             range(len(table.vgs)))]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, **arrays)

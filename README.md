@@ -2,16 +2,18 @@
 
 Ophel-Sizer sizes a current-mode gm-C filter channel on the SKY130 process: a tunable CFTA biquad and a five-way output mux with secondary ESD. It sizes the blocks from equations and its own gm/ID tables, writes their schematics and layouts, and proves them on the extracted layouts at tt, ss and ff.
 
-The first landing holds the two ZC-CFTA cells of the biquad (`cfta1`, lossless, and `cfta2`, lossy). They are built from a hand-chosen first-cut sizing record (`specs/cfta_first_cut.json`) that the sizing tool will replace. The sizing tool so far builds its device tables (gm/ID, intrinsic gain, ft and noise of the kit's 1.8 V devices at tt, ss and ff) and looks values up in them (`doc/tables.md`), and it derives the biquad's output table, f0, Q and BW and their non-ideal forms from a netlist of ideal CFTAs (`doc/equations.md`). Design notes are in `doc/`.
+The biquad's two ZC-CFTA cells (`cfta1`, lossless, and `cfta2`, lossy) are built from the sizing record `specs/biquad.json`, which the sizing tool writes from the biquad's targets (f0, Q, the tuning range, a current budget and the input level) and which sign-off compares with the tool's output. The tool builds its own device tables of the kit's 1.8 V devices (`doc/tables.md`), derives the biquad's output table, f0, Q and BW from a netlist of ideal CFTAs (`doc/equations.md`), sizes the cells and the capacitors from both, and predicts Gm, f0, Q, the input noise, the 1 % level, the supply and the headroom, which it checks against ngspice on the cell netlists (`doc/sizing.md`). Design notes are in `doc/`.
 
 ## Set-up on a fresh machine
 
 ```
-make        # builds the cells (cell netlists, xschem schematics and netlists, Magic layouts) and the device tables
+make        # builds the device tables, sizes the targets into build/specs/, and builds the cells from specs/biquad.json
 make test   # pytest, then signoff run signoff/biquad.toml
 ```
 
-`make tables` builds only the device tables into `build/tables/`, one ngspice process for each corner, all corners at once. `make tables-doc` and `make tables-slice` rewrite the committed tables note and the unit-test slice from them. `ophel-sizer look-up nfet_01v8 tt id_w --gm-id 10 --l 1 --vds 0.5 --vsb 0.2` reads one value.
+`ophel-sizer size --f0 1e6 --q 1 --range 0.5e6 2e6 --idd 200e-6 --input-peak 5e-6` sizes the biquad and writes the record (`--out` for another file than `specs/biquad.json`, `--k` for the low-pass scale), and prints each step. `make record` copies the sizing of the Makefile's targets over the committed record. `ophel-sizer predict specs/biquad.json` (`make predict`) prints the predictions at tt, ss and ff, and `ophel-sizer check-predictions specs/biquad.json` (`make check-predictions`) sets them beside ngspice on the schematic netlists at tt and fails when one lies outside its bound. `make sizing-doc` rewrites the sizing note from a committed tree.
+
+`make tables` builds only the device tables into `build/tables/`, for each corner of the locked limits and the ss-cold crossing, all corners at once. `make tables-doc` and `make tables-slice` rewrite the committed tables note and the unit-test slice from them. `ophel-sizer look-up nfet_01v8 tt id_w --gm-id 10 --l 1 --vds 0.5 --vsb 0.2` reads one value.
 
 `ophel-sizer outputs` prints the biquad's output table from the bench model `models/biquad_ideal.spice` (`--json` for the same as JSON, `--nonideal` to keep the alpha, beta and gamma factors, `--netlist` for another netlist). `make equations-doc` rewrites the equations note from it.
 
@@ -34,13 +36,13 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 | Folder | Contents |
 |---|---|
-| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, biquad equations, cell netlists from the sizing record, schematic generator |
+| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, biquad equations, sizing, predictions and their check, cell netlists from the sizing record, schematic generator |
 | `models/` | bench models with ideal elements, never signed off |
-| `specs/` | sizing record |
+| `specs/` | the sizing record that the tool wrote |
 | `xschem/` | committed copies of the generated schematics; `make` writes them into `build/xschem/`, sign-off compares the two, and `make views` copies them here |
 | `layout/` | Magic Tcl layout generator and the KLayout guard ring check |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design notes and the design review table |
 | `scripts/` | `time_tables.sh`, a clean `make tables` with one core for each corner |
-| `tests/` | pytest; `tests/cases/` holds our own inputs (a slice of the tt table among them), `tests/faults/` the planted faults |
+| `tests/` | pytest; `tests/cases/` holds our own inputs (a slice of the tt table, the hand first cut and a record sized for Q = 2 and k = 2 among them), `tests/faults/` the planted faults |
