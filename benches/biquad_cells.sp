@@ -91,6 +91,13 @@ meas ac gm2_1mhz_s find gm2_1mhz_v at=1e5
 let gm1_1mhz_us = gm1_1mhz_s * 1e6
 let gm2_1mhz_us = gm2_1mhz_s * 1e6
 print gm1_1mhz_us gm2_1mhz_us
+let gm1_xn_v = real(i(vxng1))
+let gm2_xn_v = real(i(vxng2))
+meas ac gm1_xn_1mhz_s find gm1_xn_v at=1e5
+meas ac gm2_xn_1mhz_s find gm2_xn_v at=1e5
+let gm1_xn_1mhz_us = gm1_xn_1mhz_s * 1e6
+let gm2_xn_1mhz_us = gm2_xn_1mhz_s * 1e6
+print gm1_xn_1mhz_us gm2_xn_1mhz_us
 
 * INPUT NOISE of the low-pass response from 0.1 f0 to 2 f0
 let band_lo = 0.1 * f0_hz

@@ -110,8 +110,8 @@ A design review of the plan came before any design work, and a second reading of
    * - 20
      - Halving the PMOS load cascodes (8 to 4 um) changes Gm little and moves no bounded figure, although it lowers the margins of the load diodes and of the PMOS copies (ZC-CFTA cells note, Open points).
      - minor
-     - The bench prints vds - vdsat of every signal-path device at every corner and at ss cold. No figure crosses a bound under this fault at ss or ss cold, so it stays a listed miss until the headroom rows of the sizing tool bound the load and copy margins.
-     - Fault ``load_cascode_halved``, open in ``signoff/pending``, and the ZC-CFTA headroom note.
+     - The bench prints vds - vdsat of every signal-path device at every corner and at ss cold, and the rows ``headroom1`` and ``headroom2`` bound the least of them. On the first cut the fault moved no bounded figure. Once the sizing tool placed the cascode bias (row 24), the cells keep 62 mV at ss, and the fault takes ``headroom1`` to 46 mV there.
+     - Fault ``load_cascode_halved``, caught by ``headroom1``.
    * - 21
      - The tables hold one width (5 um), and the record draws narrow devices. A pfet_01v8_lvt diode of W 0.42 um, L 1.5 um at 0.875 uA shows 0.743 V of VSG at ff in a direct run against 0.820 V from the table, and the pair finger (nfet_01v8_lvt, W 0.42 um, L 2 um) 9 % less gm, so the first predictions put Gm 6.6 % high at tt and 10.4 % high at ss, and a cascode bias sized from them left the IB source under 50 mV.
      - serious

@@ -16,7 +16,8 @@ BUILT = ROOT / "build" / "tables"
 
 
 def figures(scale=1.0, **changes):
-    base = {"gm1_1mhz_us": 60.0, "gm2_1mhz_us": 60.0, "gm1_lowest_us": 7.5, "gm2_lowest_us": 7.5,
+    base = {"gm1_1mhz_us": 60.0, "gm2_1mhz_us": 60.0, "gm1_xn_1mhz_us": -60.0, "gm2_xn_1mhz_us": -60.0,
+            "gm1_lowest_us": 7.5, "gm2_lowest_us": 7.5,
             "f0_hz": 1e6, "q": 1.0, "noise_na": 20.0, "idd_ua": 170.0, "bw_hz": 1e6}
     base = {k: v * scale for k, v in base.items()}
     base.update(changes)
@@ -60,7 +61,7 @@ def test_zero_measured_figure_fails():
 def test_report_names_the_figures_outside():
     rows = check.compare(figures(q=1.5), figures())
     text = check.report(rows)
-    assert "FAIL" in text and "outside: q" in text and "7 of 8 figures" in text
+    assert "FAIL" in text and "outside: q" in text and f"{len(check.BOUNDS) - 1} of {len(check.BOUNDS)} figures" in text
 
 
 def test_bench_without_its_includes_fails(tmp_path):
@@ -116,6 +117,20 @@ def test_k_two_times_too_large_fails(committed, monkeypatch):
     monkeypatch.setattr(predict, "pair_unit", doubled)
     failed = {row.figure for row in check.compare(check.predicted(rec, BUILT), measured) if not row.passed}
     assert {"gm1_1mhz_us", "gm2_1mhz_us", "gm1_lowest_us", "gm2_lowest_us", "f0_hz"} <= failed
+
+
+def test_lost_body_effect_fails(committed, monkeypatch):
+    rec, measured = committed
+    monkeypatch.setattr(predict, "body_gm", lambda *args, **kwargs: 0.0)
+    failed = {row.figure for row in check.compare(check.predicted(rec, BUILT), measured) if not row.passed}
+    assert {"gm1_1mhz_us", "gm2_1mhz_us"} <= failed
+
+
+def test_xn_taken_with_the_wrong_sign_fails(committed):
+    rec, measured = committed
+    flipped = dict(measured, gm1_xn_1mhz_us=-measured["gm1_xn_1mhz_us"])
+    failed = {row.figure for row in check.compare(check.predicted(rec, BUILT), flipped) if not row.passed}
+    assert failed == {"gm1_xn_1mhz_us"}
 
 
 # A RECORD AT Q = 2 AND k = 2, FROM ITS OWN CELL NETLISTS

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ophel_sizer import equations, predict
+from ophel_sizer import equations, predict, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "specs" / "biquad.json"
@@ -219,3 +219,37 @@ def test_garbled_record_is_refused(tmp_path, capsys):
     path.write_text('{"status": "cut short", "levels": {')
     assert predict.main([str(path)]) == 1
     assert "not JSON" in capsys.readouterr().err
+
+
+def test_harmonics_refuse_an_input_beyond_the_unit_range():
+    rec = record()
+    lv = predict.levels(rec, "tt", rec["transconductor"]["code_1mhz"], BUILT)
+    transfer = predict.unit_transfer(rec, "tt", lv.drain, BUILT)
+    with pytest.raises(predict.PredictError, match="leaves the unit's range"):
+        predict.harmonics(transfer, 2 * transfer.vd[-1])
+
+
+# ONE UNIT AGAINST A SECOND SIMULATION
+
+def test_pair_unit_against_a_direct_run(tmp_path):
+    """One unit of the record with ideal tails, its drains at the predicted level: Gm from an AC run."""
+    rec = record()
+    code = rec["transconductor"]["code_1mhz"]
+    lv, unit = predict.cell_unit(rec, "cfta1", code, "tt", BUILT)
+    pair, degeneration = rec["transconductor"]["pair"], rec["transconductor"]["degeneration"]
+    current = rec["bias"]["unit_n"]["current_ua"] * 1e-6
+    vref = rec["levels"]["vref"]
+    kit = spice.find_kit()
+    device = f"sky130_fd_pr__{pair['model']} W={pair['w']:g} L={pair['l']:g} nf=1"
+    lines = ["* one transconductor unit", kit.lib_line("tt"),
+             f"vz z 0 {vref} ac 1", f"vr vref 0 {vref}", f"vda da 0 {lv.drain:.4f}", f"vdb db 0 {lv.drain:.4f}",
+             f"xa1 da z sa 0 {device}", f"xa2 da z sa 0 {device}",
+             f"xb1 db vref sb 0 {device}", f"xb2 db vref sb 0 {device}",
+             f"xr sa sb 0 sky130_fd_pr__{degeneration['model']} l={degeneration['l']:g} mult=1",
+             f"ita sa 0 {current:g}", f"itb sb 0 {current:g}",
+             ".control", "set num_threads=1", "op", "let source_v = v(sa)", "print source_v",
+             "ac lin 1 1e5 1e5", "let gm_us = (real(i(vdb)) - real(i(vda))) * 1e6", "print gm_us",
+             f"echo {spice.DONE}", ".endc", ".end"]
+    direct = spice.run("\n".join(lines) + "\n", tmp_path, name="unit", values=["gm_us", "source_v"]).values
+    assert unit.gm_unit * 1e6 == pytest.approx(direct["gm_us"], rel=0.02)
+    assert unit.source == pytest.approx(direct["source_v"], abs=0.01)

@@ -225,3 +225,22 @@ def test_record_with_a_cell_scale_builds_k_times_the_units():
     rec["cells"]["cfta1"]["scale"] = 2
     pair = [d for d in cells.build(rec, "cfta1")["devices"] if d["name"].startswith(("MA1_", "MA2_", "MB1_", "MB2_"))]
     assert len(pair) == 2 * 4 * 31
+
+
+# CASCODE WINDOW
+
+def test_committed_cascode_bias_sits_inside_its_window_at_every_corner():
+    rec = record()
+    code = rec["transconductor"]["code_1mhz"]
+    peak = rec["targets"]["input_peak_a"]
+    for kind, key in (("p", "cascode_bias_p"), ("n", "cascode_bias_n")):
+        assert sizing.cascode_margin(rec, kind, rec["bias"][key], code, peak, built_folder()) >= -1e-4
+
+
+def test_a_larger_peak_narrows_the_pmos_window():
+    rec = record()
+    code = rec["transconductor"]["code_1mhz"]
+    small, _ = sizing.cascode_bounds(rec, "ss", code, 2e-6, built_folder())
+    large, _ = sizing.cascode_bounds(rec, "ss", code, 10e-6, built_folder())
+    assert large.low > small.low and large.low_by == "MPOC_z"
+    assert large.room < small.room

@@ -384,7 +384,7 @@ def test_command_line_reports_a_range_error(capsys):
 
 # NARROW WIDTHS
 
-@pytest.fixture(scope="module", params=[0.42, 1.0], ids=["w0.42", "w1"])
+@pytest.fixture(scope="module", params=[0.42, 1.0, 1.5], ids=["w0.42", "w1", "w1.5"])
 def compared_narrow(request, tmp_path_factory):
     run = tmp_path_factory.mktemp(f"narrow_{request.param:g}")
     return crosscheck.compare(built_folder(), run, corner="tt", gm_id=12, l=2.0, vds=0.6, vsb=0.35,

@@ -16,11 +16,14 @@ CORNER = "tt"
 LOWEST_CODE = 1
 
 # figure: (relative bound, unit, what is compared)
+# Gm is held tighter than the 10 % that f0 and Q get, so that a lost body-effect term (5 %) fails.
 BOUNDS = {
-    "gm1_1mhz_us": (0.10, "uS", "Gm of cfta1 at the 1 MHz code"),
-    "gm2_1mhz_us": (0.10, "uS", "Gm of cfta2 at the 1 MHz code"),
-    "gm1_lowest_us": (0.10, "uS", "Gm of cfta1 at code 1"),
-    "gm2_lowest_us": (0.10, "uS", "Gm of cfta2 at code 1"),
+    "gm1_1mhz_us": (0.03, "uS", "Gm of cfta1 at the 1 MHz code, z to xp_lp"),
+    "gm2_1mhz_us": (0.03, "uS", "Gm of cfta2 at the 1 MHz code, z to xp"),
+    "gm1_xn_1mhz_us": (0.03, "uS", "signed Gm of cfta1 at the 1 MHz code, z to xn"),
+    "gm2_xn_1mhz_us": (0.03, "uS", "signed Gm of cfta2 at the 1 MHz code, z to xn"),
+    "gm1_lowest_us": (0.03, "uS", "Gm of cfta1 at code 1"),
+    "gm2_lowest_us": (0.03, "uS", "Gm of cfta2 at code 1"),
     "f0_hz": (0.10, "Hz", "f0 at the 1 MHz code"),
     "q": (0.10, "", "Q at the 1 MHz code"),
     "noise_na": (0.30, "nA rms", "input noise of the low-pass response, 0.1 f0 to 2 f0, without the res_xhigh_po body"),
@@ -112,6 +115,9 @@ def predicted(record, folder=None):
         gms = predict.gm_pair(record, c, CORNER, folder)
         figures[f"gm1_{label}_us"] = gms["cfta1"] * 1e6
         figures[f"gm2_{label}_us"] = gms["cfta2"] * 1e6
+        if label == "1mhz":
+            figures["gm1_xn_1mhz_us"] = -gms["cfta1"] * 1e6
+            figures["gm2_xn_1mhz_us"] = -gms["cfta2"] * 1e6
     response = predict.response(record, code, CORNER, folder)
     figures["f0_hz"] = response["f0_hz"]
     figures["q"] = response["q"]

@@ -174,14 +174,21 @@ class Levels:
     drain: float  # pair drain level at the 1 MHz code
 
 
-def levels(record, corner, code, folder=None):
-    """Cascode gate levels and the pair's drain level, from the bias diodes and the PMOS load."""
+def levels(record, corner, units, folder=None):
+    """Cascode gate levels and the pair's drain level of a cell with `units` active units, from the
+    bias diodes and the PMOS load."""
     vdd = vdd_of(corner)
     unit = unit_current(record)
     vcn = diode(record["bias"]["cascode_bias_n"], unit, corner, folder).vgs
     vcp = vdd - diode(record["bias"]["cascode_bias_p"], unit, corner, folder).vgs
-    load = device(record["transconductor"]["load_p"], code * unit, corner, vds=0.3, folder=folder)
+    load = device(record["transconductor"]["load_p"], units * unit, corner, vds=0.3, folder=folder)
     return Levels(vdd, vcn, vcp, vdd - load.vgs)
+
+
+def cell_unit(record, name, code, corner, folder=None):
+    """The levels and the transconductor unit of one cell at a code."""
+    lv = levels(record, corner, view(record, name).units(code), folder)
+    return lv, pair_unit(record, corner, lv.drain, folder)
 
 
 @dataclass
@@ -292,7 +299,7 @@ def unit_transfer(record, corner, drain, folder=None, points=241):
 
 def harmonics(transfer, amplitude, samples=256):
     """Fundamental (A) and THD of the unit's output for a sine of the given amplitude at its input."""
-    if not transfer.vd[0] < -amplitude and amplitude < transfer.vd[-1]:
+    if not (transfer.vd[0] < -amplitude and amplitude < transfer.vd[-1]):
         raise PredictError(f"an input of {amplitude * 1e3:.0f} mV peak leaves the unit's range")
     theta = 2 * math.pi * np.arange(samples) / samples
     out = np.interp(amplitude * np.sin(theta), transfer.vd, transfer.out)
@@ -398,7 +405,8 @@ def lp_transfer():
 
 
 def response_figures(gm1, gm2, c1, c2, gain1=None, gain2=None, follow1=None, follow2=None):
-    """f0, Q and BW of the band-pass output, found as a bench finds them: the peak and its -3 dB points."""
+    """f0, Q and BW of the band-pass output, found as a bench finds them: f0 at the geometric mean of the
+    -3 dB points, Q as f0 over their distance."""
     function, _ = bp_transfer()
     ideal_f0 = math.sqrt(gm1 * gm2 / (c1 * c2)) / (2 * math.pi)
     f = np.logspace(math.log10(ideal_f0 / 20), math.log10(ideal_f0 * 20), SWEEP_POINTS)
@@ -420,7 +428,7 @@ def response_figures(gm1, gm2, c1, c2, gain1=None, gain2=None, follow1=None, fol
     lo_i, hi_i = below[-1], k + above[0]
     f_lo = float(np.interp(edge, [h[lo_i], h[lo_i + 1]], [f[lo_i], f[lo_i + 1]]))
     f_hi = float(np.interp(-edge, [-h[hi_i - 1], -h[hi_i]], [f[hi_i - 1], f[hi_i]]))
-    f0 = float(f[k])
+    f0 = math.sqrt(f_lo * f_hi)
     return {"f0_hz": f0, "q": f0 / (f_hi - f_lo), "bw_hz": f_hi - f_lo}
 
 
@@ -432,7 +440,7 @@ def response_figures(gm1, gm2, c1, c2, gain1=None, gain2=None, follow1=None, fol
 class Group:
     name: str
     cell: str
-    node: str  # where its current enters the biquad, or "z1"/"z2" for a transconductor's input noise
+    node: str  # where its current enters the biquad, or "v1"/"v2" for a transconductor's input noise
     density: object  # f -> A^2/Hz (or V^2/Hz for an input-noise group)
     devices: list = field(default_factory=list)
     resistor_body: bool = False
@@ -459,7 +467,6 @@ def input_noise_groups(record, code, corner="tt", folder=None):
     ib = f_["ib_units"] * unit
     kelvin = tables.corner(corner).temp + 273.15
     groups = []
-    lv = levels(record, corner, code, folder)
     for name in ("cfta1", "cfta2"):
         cell = view(record, name)
         index = name[-1]
@@ -489,7 +496,7 @@ def input_noise_groups(record, code, corner="tt", folder=None):
 
         # transconductor: pair, tails, degeneration and loads, as a voltage at its input
         units = cell.units(code)
-        u = pair_unit(record, corner, lv.drain, folder)
+        _, u = cell_unit(record, name, code, corner, folder)
         gm_cell = transconductance(u, units)
         x = u.x
         side = u.side
@@ -570,9 +577,8 @@ def voltage_transfer(block, z_node, transfers, gm):
 # FIGURES
 
 def gm_pair(record, code, corner, folder=None):
-    lv = levels(record, corner, code, folder)
-    u = pair_unit(record, corner, lv.drain, folder)
-    return {name: transconductance(u, view(record, name).units(code)) for name in ("cfta1", "cfta2")}
+    return {name: transconductance(cell_unit(record, name, code, corner, folder)[1], view(record, name).units(code))
+            for name in ("cfta1", "cfta2")}
 
 
 def total_capacitance(record, name, code, corner, folder=None):
@@ -580,8 +586,7 @@ def total_capacitance(record, name, code, corner, folder=None):
     caps = record["capacitors"]
     index = name[-1]
     drawn = caps[f"c{index}"] * mim_ratio(corner, folder)
-    lv = levels(record, corner, code, folder)
-    u = pair_unit(record, corner, lv.drain, folder)
+    _, u = cell_unit(record, name, code, corner, folder)
     return drawn + z_parasitic(record, view(record, name), code, u, corner, folder)
 
 
@@ -645,7 +650,7 @@ def reference_resistor(record, corner="tt", folder=None):
 def headroom(record, name, code, peak, corner, folder=None):
     """Tail margin and pair drain margin (V over vdsat) at the output peak, worse sign."""
     cell = view(record, name)
-    lv = levels(record, corner, code, folder)
+    lv = levels(record, corner, cell.units(code), folder)
     transfer = unit_transfer(record, corner, lv.drain, folder)
     per_unit = peak / cell.units(code)
     amplitude = amplitude_for(transfer, per_unit)
@@ -688,13 +693,13 @@ def loop_distortion(record, code, amplitude, corner, folder=None, periods=12, st
     gms = gm_pair(record, code, corner, folder)
     c1 = total_capacitance(record, "cfta1", code, corner, folder)
     c2 = total_capacitance(record, "cfta2", code, corner, folder)
-    lv = levels(record, corner, code, folder)
-    transfer = unit_transfer(record, corner, lv.drain, folder)
     units1, units2 = view(record, "cfta1").units(code), view(record, "cfta2").units(code)
+    transfer1 = unit_transfer(record, corner, levels(record, corner, units1, folder).drain, folder)
+    transfer2 = unit_transfer(record, corner, levels(record, corner, units2, folder).drain, folder)
     f0 = math.sqrt(gms["cfta1"] * gms["cfta2"] / (c1 * c2)) / (2 * math.pi)
     frequency = f0 / 10
 
-    def out(v, units):
+    def out(v, units, transfer):
         return units * np.interp(v, transfer.vd, transfer.out, left=transfer.out[0], right=transfer.out[-1])
 
     dt = 1 / (frequency * steps)
@@ -704,12 +709,12 @@ def loop_distortion(record, code, amplitude, corner, folder=None, periods=12, st
         # midpoint steps: the loop poles sit ten times above the signal, far inside the step's range
         def slopes(v1_, v2_, t_):
             drive = amplitude * math.sin(2 * math.pi * frequency * t_)
-            return out(v2_, units2) / c1, (drive - out(v1_, units1) - out(v2_, units2)) / c2
+            return out(v2_, units2, transfer2) / c1, (drive - out(v1_, units1, transfer1) - out(v2_, units2, transfer2)) / c2
         k1 = slopes(v1, v2, n * dt)
         k2 = slopes(v1 + k1[0] * dt / 2, v2 + k1[1] * dt / 2, (n + 0.5) * dt)
         v1 = v1 + k2[0] * dt
         v2 = v2 + k2[1] * dt
-        lp.append(out(v1, units1))
+        lp.append(out(v1, units1, transfer1))
     last = np.array(lp[-4 * steps:])
     spectrum = np.abs(np.fft.rfft(last)) / len(last) * 2
     return math.sqrt(float(np.sum(spectrum[8:48:4] ** 2))) / spectrum[4]
@@ -718,9 +723,9 @@ def loop_distortion(record, code, amplitude, corner, folder=None, periods=12, st
 def one_percent(record, code, corner, folder=None):
     """Low-pass input (A peak) at 1 % THD from the loop in time, and the z1 window's own bound."""
     cell = view(record, "cfta1")
-    lv = levels(record, corner, code, folder)
-    transfer = unit_transfer(record, corner, lv.drain, folder)
     units = cell.units(code)
+    lv, unit = cell_unit(record, "cfta1", code, corner, folder)
+    transfer = unit_transfer(record, corner, lv.drain, folder)
     ceiling = units * float(np.max(transfer.out)) * 0.999
     if loop_distortion(record, code, ceiling, corner, folder) < THD_LIMIT:
         level = ceiling
@@ -730,17 +735,15 @@ def one_percent(record, code, corner, folder=None):
     window = z1_window(record, corner, folder)
     vref = record["levels"]["vref"]
     room = min(window["top_v"] - vref, vref - window["bottom_v"])
-    gm1 = transconductance(pair_unit(record, corner, lv.drain, folder), units)
+    gm1 = transconductance(unit, units)
     window_level = gm1 * max(room, 0.0)
     return {"loop_a": level, "window_a": window_level, "level_a": min(level, window_level),
             "open_loop_a": units * linear_level(transfer)}
 
 
 def lp_thd(record, code, peak, corner, folder=None):
-    cell = view(record, "cfta1")
-    lv = levels(record, corner, code, folder)
-    transfer = unit_transfer(record, corner, lv.drain, folder)
-    return thd_at(transfer, peak / cell.units(code))
+    """Low-pass THD for an input of `peak` at f0/10, from the loop in time."""
+    return loop_distortion(record, code, peak, corner, folder)
 
 
 def largest(shares):
@@ -794,9 +797,7 @@ def predict(record, folder=None):
                            for corner in ("tt", "ss", "ff")}
     result["supply_ua"] = {name: value * 1e6 for name, value in supply(record, code).items()}
     result["idd_ua"] = sum(result["supply_ua"].values())
-    result["headroom"] = {corner: {name: headroom(record, name, code, peak * (1 if name == "cfta1" else 1), corner,
-                                                  folder)
-                                   for name in ("cfta1", "cfta2")}
+    result["headroom"] = {corner: {name: headroom(record, name, code, peak, corner, folder) for name in ("cfta1", "cfta2")}
                           for corner in HEADROOM_CORNERS}
     return result
 

@@ -391,9 +391,10 @@ def degeneration_step(record, targets, code, folder, step):
             level = predict.one_percent(trial, code, corner, folder)
             if level["window_a"] < level["loop_a"]:
                 return False
-            head = predict.headroom(trial, "cfta1", code, targets.input_peak_a, corner, folder)
-            if head["tail_v"] < predict.MIN_MARGIN or head["drain_v"] < predict.MIN_MARGIN:
-                return False
+            for name in ("cfta1", "cfta2"):
+                head = predict.headroom(trial, name, code, targets.input_peak_a, corner, folder)
+                if head["tail_v"] < predict.MIN_MARGIN or head["drain_v"] < predict.MIN_MARGIN:
+                    return False
         # a larger z swing must still leave a place for the cascode bias
         return all(best_cascode(trial, kind, code, targets.input_peak_a, folder)[0] >= floors[kind] - 1e-4
                    for kind in "pn")
@@ -428,10 +429,10 @@ def pair_step(record, targets, code, folder, step):
             continue
         trial["transconductor"]["degeneration"]["l"] = r_l
         trial = provisional(trial, targets, code, folder)
-        lv = predict.levels(trial, "tt", code, folder)
-        unit = predict.pair_unit(trial, "tt", lv.drain, folder)
-        share = max(predict.z_parasitic(trial, predict.view(trial, name), code, unit, "tt", folder)
+        share = max(predict.z_parasitic(trial, predict.view(trial, name), code,
+                                        predict.cell_unit(trial, name, code, "tt", folder)[1], "tt", folder)
                     / trial["capacitors"][f"c{name[-1]}"] for name in ("cfta1", "cfta2"))
+        unit = predict.cell_unit(trial, "cfta2", code, "tt", folder)[1]
         if share > PAIR_GATE_SHARE:
             step.say(f"pair L {l:g} um: its gates are {100 * share:.1f} % of C, over {100 * PAIR_GATE_SHARE:g} %")
             continue
@@ -533,9 +534,8 @@ def size(targets, folder=None, command=None, log=None):
         gms = predict.gm_pair(record, code, "tt", folder)
         c1, c2 = capacitors(gms["cfta1"], gms["cfta2"], targets.f0_hz, targets.q)
         found = {}
-        lv = predict.levels(record, "tt", code, folder)
-        unit = predict.pair_unit(record, "tt", lv.drain, folder)
         for name, total in (("cfta1", c1), ("cfta2", c2)):
+            unit = predict.cell_unit(record, name, code, "tt", folder)[1]
             parasitic = predict.z_parasitic(record, predict.view(record, name), code, unit, "tt", folder)
             index = name[-1]
             drawn = plates(total - parasitic, "tt", folder)
@@ -561,6 +561,14 @@ def size(targets, folder=None, command=None, log=None):
                      f"{top * targets.f0_hz / code * min(ratios.values()) / 1e6:.2f} MHz at the slowest corner, "
                      f"code 1 {targets.f0_hz / code * max(ratios.values()) / 1e6:.3f} MHz at the fastest")
 
+        linearity = Step("linearity")
+        for corner in predict.CORNERS:
+            thd_db = 20 * math.log10(predict.lp_thd(record, code, targets.input_peak_a, corner, folder))
+            linearity.say(f"low-pass THD at {targets.input_peak_a * 1e6:g} uA peak and f0/10, {corner}: {thd_db:.1f} dB")
+            if thd_db > THD_TARGET_DB:
+                raise SizingError(f"the low-pass THD at the input peak is {thd_db:.1f} dB at {corner}, above the "
+                                  f"{THD_TARGET_DB:g} dB that the sizing keeps")
+
         reference = Step("bias reference")
         choices["reference_l"] = reference_step(record, folder, reference)
         record = assemble(targets, choices)
@@ -572,7 +580,7 @@ def size(targets, folder=None, command=None, log=None):
             budget.say(f"{name}: {value * 1e6:.2f} uA")
         budget.say(f"total {total * 1e6:.1f} uA against a budget of {targets.idd_a * 1e6:g} uA"
                    + ("" if total <= targets.idd_a else ", over it"))
-        steps = [cascode, pair, mirror, caps, coverage, reference, budget]
+        steps = [cascode, pair, mirror, caps, coverage, linearity, reference, budget]
         cells.check_record(record)
         return record, steps
     raise SizingError("no IS code covers the tuning range at every corner")
