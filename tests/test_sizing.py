@@ -103,7 +103,7 @@ def test_window_takes_the_highest_low_and_the_lowest_high_in_either_order(flip):
     highs = [(0.90, "MPOC_z"), (0.82, "MIBC")]
     if flip:
         lows, highs = lows[::-1], highs[::-1]
-    bound = sizing.window(lows, highs)
+    bound = predict.window(lows, highs)
     assert (bound.low, bound.low_by, bound.high, bound.high_by) == (0.70, "MPOC_z", 0.82, "MIBC")
     assert bound.room == pytest.approx(0.12)
 
@@ -240,7 +240,7 @@ def test_committed_cascode_bias_sits_inside_its_window_at_every_corner():
 def test_a_larger_peak_narrows_the_pmos_window():
     rec = record()
     code = rec["transconductor"]["code_1mhz"]
-    small, _ = sizing.cascode_bounds(rec, "ss", code, 2e-6, built_folder())
-    large, _ = sizing.cascode_bounds(rec, "ss", code, 10e-6, built_folder())
+    small, _ = predict.cascode_bounds(rec, "ss", code, 2e-6, built_folder())
+    large, _ = predict.cascode_bounds(rec, "ss", code, 10e-6, built_folder())
     assert large.low > small.low and large.low_by == "MPOC_z"
     assert large.room < small.room

@@ -664,6 +664,85 @@ def headroom(record, name, code, peak, corner, folder=None):
             "z_swing_v": amplitude}
 
 
+# CASCODE WINDOW
+
+@dataclass
+class Bound:
+    low: float
+    high: float
+    low_by: str
+    high_by: str
+
+    @property
+    def room(self):
+        return self.high - self.low
+
+
+def cascode_bounds(record, corner, code, peak, folder=None):
+    """The range of vcp and of vcn that keeps every cascoded output in saturation with the margin.
+
+    A PMOS cascode needs vcp + VSG_c - V(drain) >= vdsat_c + margin (vcp low bound), and the
+    device under it needs VDD - vcp - VSG_c >= vdsat + margin (vcp high bound). The NMOS side
+    mirrors this. z swings by the input peak over Gm1 either side of vref, the other outputs sit
+    at vcm, and the BOTA mirrors carry the peak side current. The diode-side cascodes of the
+    wide-swing mirrors are left out, as in the headroom rows, because one in triode only moves
+    its diode's drain.
+    """
+    f_ = record["follower"]
+    t = record["transconductor"]
+    margin = MIN_MARGIN
+    unit = unit_current(record)
+    ib = f_["ib_units"] * unit
+    vdd = vdd_of(corner)
+    vref, vcm = record["levels"]["vref"], record["levels"]["vcm"]
+    side = max(view(record, n).units(code) for n in ("cfta1", "cfta2")) * unit
+    side_peak = side + peak / 2
+    swing = peak / min(gm_pair(record, code, corner, folder).values())
+
+    def d(size, current, vds=0.3):
+        return device(size, current, corner, vds=vds, folder=folder)
+
+    load = d(t["load_p"], side_peak)
+    pmos = [  # name, mirror device, cascode device, highest drain level
+        ("MPOC_z", d(f_["mirror_p"], ib), d(f_["mirror_p_cascode"], ib), vref + swing),
+        ("MPOC_zc", d(f_["mirror_p"], ib), d(f_["mirror_p_cascode"], ib), vcm),
+        ("MIBC", d(record["bias"]["unit_p"], unit), d(record["bias"]["unit_p"], unit), vcm),
+        ("MCPC", load, d(t["load_p_cascode"], side_peak), vcm),
+    ]
+    nmos = [  # name, mirror device, cascode device, lowest drain level
+        ("MSNC_z", d(record["bias"]["unit_n"], unit), d(f_["sink_cascode"], ib), vref - swing),
+        ("MSNC_zc", d(record["bias"]["unit_n"], unit), d(f_["sink_cascode"], ib), vcm),
+        ("MINC", d(f_["input"], ib), d(f_["input_cascode"], ib), vcm),
+        ("MNCC", d(t["mirror_n"], side_peak), d(t["mirror_n_cascode"], side_peak), vcm),
+    ]
+    vcp = window([(drain - c.vgs + c.vdsat + margin, name) for name, m, c, drain in pmos],
+                 [(vdd - c.vgs - m.vdsat - margin, name) for name, m, c, drain in pmos])
+    vcn = window([(c.vgs + m.vdsat + margin, name) for name, m, c, drain in nmos],
+                 [(drain + c.vgs - c.vdsat - margin, name) for name, m, c, drain in nmos])
+    return vcp, vcn
+
+
+def window(lows, highs):
+    """The highest of the low bounds and the lowest of the high bounds, each with the device that sets it."""
+    low = max(lows, key=lambda entry: entry[0])
+    high = min(highs, key=lambda entry: entry[0])
+    return Bound(low[0], high[0], low[1], high[1])
+
+
+def cascode_levels(record, code, peak, corner, folder=None):
+    """Each cascode bias level beside its window at the input peak, with the devices at its edges."""
+    vcp, vcn = cascode_bounds(record, corner, code, peak, folder)
+    unit = unit_current(record)
+    found = {}
+    for name, bound, key in (("vcp", vcp, "cascode_bias_p"), ("vcn", vcn, "cascode_bias_n")):
+        level = diode(record["bias"][key], unit, corner, folder).vgs
+        if name == "vcp":
+            level = vdd_of(corner) - level
+        found[name] = {"level_v": level, "low_v": bound.low, "low_by": bound.low_by, "high_v": bound.high,
+                       "high_by": bound.high_by}
+    return found
+
+
 def z1_window(record, corner, folder=None):
     """Top and bottom of the z1 swing before the CF1 z copy clips.
 
@@ -799,6 +878,7 @@ def predict(record, folder=None):
     result["idd_ua"] = sum(result["supply_ua"].values())
     result["headroom"] = {corner: {name: headroom(record, name, code, peak, corner, folder) for name in ("cfta1", "cfta2")}
                           for corner in HEADROOM_CORNERS}
+    result["cascodes"] = {corner: cascode_levels(record, code, peak, corner, folder) for corner in HEADROOM_CORNERS}
     return result
 
 
@@ -838,6 +918,10 @@ def text_report(result, source):
         for name, h in entry.items():
             lines.append(f"headroom at the input peak, {name}, {corner}: tail {h['tail_v'] * 1e3:.0f} mV, "
                          f"pair drain {h['drain_v'] * 1e3:.0f} mV over vdsat, z swing {h['z_swing_v'] * 1e3:.0f} mV")
+    for corner, entry in result["cascodes"].items():
+        for name, c in entry.items():
+            lines.append(f"{name} at {corner}: {c['level_v']:.3f} V in a window of {c['low_v']:.3f} V ({c['low_by']}) "
+                         f"to {c['high_v']:.3f} V ({c['high_by']}) for 50 mV over vdsat at the input peak")
     return "\n".join(lines)
 
 

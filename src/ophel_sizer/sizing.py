@@ -269,69 +269,6 @@ def settled(results):
     return min((entry for entry in results if entry[3] <= best * NOISE_SETTLED), key=lambda entry: entry[0]), best
 
 
-@dataclass
-class Bound:
-    low: float
-    high: float
-    low_by: str
-    high_by: str
-
-    @property
-    def room(self):
-        return self.high - self.low
-
-
-def cascode_bounds(record, corner, code, peak, folder=None):
-    """The range of vcp and of vcn that keeps every cascoded output in saturation with the margin.
-
-    A PMOS cascode needs vcp + VSG_c - V(drain) >= vdsat_c + margin (vcp low bound), and the
-    device under it needs VDD - vcp - VSG_c >= vdsat + margin (vcp high bound). The NMOS side
-    mirrors this. z swings by the input peak over Gm1 either side of vref, the other outputs sit
-    at vcm, and the BOTA mirrors carry the peak side current. The diode-side cascodes of the
-    wide-swing mirrors are left out, as in the headroom rows, because one in triode only moves
-    its diode's drain.
-    """
-    f_ = record["follower"]
-    t = record["transconductor"]
-    margin = predict.MIN_MARGIN
-    unit = predict.unit_current(record)
-    ib = f_["ib_units"] * unit
-    vdd = predict.vdd_of(corner)
-    vref, vcm = record["levels"]["vref"], record["levels"]["vcm"]
-    side = max(predict.view(record, n).units(code) for n in ("cfta1", "cfta2")) * unit
-    side_peak = side + peak / 2
-    swing = peak / min(predict.gm_pair(record, code, corner, folder).values())
-
-    def d(size, current, vds=0.3):
-        return predict.device(size, current, corner, vds=vds, folder=folder)
-
-    load = d(t["load_p"], side_peak)
-    pmos = [  # name, mirror device, cascode device, highest drain level
-        ("MPOC_z", d(f_["mirror_p"], ib), d(f_["mirror_p_cascode"], ib), vref + swing),
-        ("MPOC_zc", d(f_["mirror_p"], ib), d(f_["mirror_p_cascode"], ib), vcm),
-        ("MIBC", d(record["bias"]["unit_p"], unit), d(record["bias"]["unit_p"], unit), vcm),
-        ("MCPC", load, d(t["load_p_cascode"], side_peak), vcm),
-    ]
-    nmos = [  # name, mirror device, cascode device, lowest drain level
-        ("MSNC_z", d(record["bias"]["unit_n"], unit), d(f_["sink_cascode"], ib), vref - swing),
-        ("MSNC_zc", d(record["bias"]["unit_n"], unit), d(f_["sink_cascode"], ib), vcm),
-        ("MINC", d(f_["input"], ib), d(f_["input_cascode"], ib), vcm),
-        ("MNCC", d(t["mirror_n"], side_peak), d(t["mirror_n_cascode"], side_peak), vcm),
-    ]
-    vcp = window([(drain - c.vgs + c.vdsat + margin, name) for name, m, c, drain in pmos],
-                 [(vdd - c.vgs - m.vdsat - margin, name) for name, m, c, drain in pmos])
-    vcn = window([(c.vgs + m.vdsat + margin, name) for name, m, c, drain in nmos],
-                 [(drain + c.vgs - c.vdsat - margin, name) for name, m, c, drain in nmos])
-    return vcp, vcn
-
-
-def window(lows, highs):
-    """The highest of the low bounds and the lowest of the high bounds, each with the device that sets it."""
-    low = max(lows, key=lambda entry: entry[0])
-    high = min(highs, key=lambda entry: entry[0])
-    return Bound(low[0], high[0], low[1], high[1])
-
-
 def cascode_margin(record, kind, size, code, peak, folder=None):
     """Least distance (V) from a bias diode's level to the nearer edge of its window, over the corners."""
     key = "cascode_bias_p" if kind == "p" else "cascode_bias_n"
@@ -339,7 +276,7 @@ def cascode_margin(record, kind, size, code, peak, folder=None):
     trial["bias"][key] = size
     worst = math.inf
     for corner in HEADROOM_CORNERS + ("tt", "ff"):
-        vcp, vcn = cascode_bounds(trial, corner, code, peak, folder)
+        vcp, vcn = predict.cascode_bounds(trial, corner, code, peak, folder)
         bound = vcp if kind == "p" else vcn
         diode = predict.diode(size, predict.unit_current(trial), corner, folder)
         level = predict.vdd_of(corner) - diode.vgs if kind == "p" else diode.vgs

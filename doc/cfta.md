@@ -1,14 +1,14 @@
 # ZC-CFTA cells
 
-The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the lossy one. Both are built from the first-cut sizing record `specs/cfta_first_cut.json`, which was chosen by hand from the first-cut budget with quick ngspice runs and will be replaced by the sizing tool. `ophel_sizer.cells` turns the record into a device list, from which the xschem schematic and the Magic layout are generated, so LVS compares two views of one list.
+The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the lossy one. Both are built from the sizing record `specs/biquad.json`, which the sizing tool writes from the biquad's targets (`doc/sizing.md`). The hand first cut that came before it is kept in `tests/cases/first_cut.json`. `ophel_sizer.cells` turns the record into a device list, from which the xschem schematic and the Magic layout are generated, so LVS compares two views of one list.
 
 ## Block diagram
 
 - **Current follower.** An NMOS-lvt error amplifier compares f with `vcm` and drives the shared gate g of the cascoded NMOS input device, which sinks IB plus the input current. IB comes from cascoded PMOS sources. Feeder copies of the input device drive wide-swing cascoded PMOS diodes, whose copies source IB plus If into z and each zc, where cascoded NMOS sinks take IB back. The follower is therefore non-inverting: current into f leaves z and zc. `cfta2` has three zc copies (HP, BR, AP) on two diodes, `cfta1` none.
 - **Loop compensation.** Rz (xhigh_po, 16.0 kohm at tt) in series with a MOS capacitor of 2.5 pF at its operating point at g gives the zero, and a small fixed MOS capacitor at f bounds the spread of the f-node pole. Both compensation figures come from `test_compensation_figures_of_the_note` in `tests/test_cfta_bench.py` (the capacitor at the gate voltage of the schematic netlist at tt, and the resistor alone). The loop is stable for a source capacitance at f from 0 up to the record's maximum (`levels.cin_max_pf`), which is the stated maximum at `in`.
-- **Transconductor.** 31 units in groups of 1, 2, 4, 8 and 16, switched by `is_code[4:0]`. A unit is an ABBA quad of nfet_01v8_lvt fingers (W 0.42 um, L 2 um), one tail source per side, and an xhigh_po degeneration resistor between the two sources, so no DC current flows in the resistor and it costs no headroom. The code switches the tail gates between `ibias` and ground, so there is no series switch in the tail. Code 0 turns every tail off and parks z at `vref` through a transmission gate.
+- **Transconductor.** 31 units in groups of 1, 2, 4, 8 and 16, switched by `is_code[4:0]`. A unit is an ABBA quad of nfet_01v8_lvt fingers (W 0.42 um, L from the record), one tail source per side, and an xhigh_po degeneration resistor between the two sources, so no DC current flows in the resistor and it costs no headroom. The code switches the tail gates between `ibias` and ground, so there is no series switch in the tail. Code 0 turns every tail off and parks z at `vref` through a transmission gate.
 - **Output mirrors.** The pair drains load wide-swing cascoded PMOS diodes. An x+ output is a PMOS copy of the z side less an NMOS copy of the reference side, and x- the reverse. Every ratio is made of repeated unit devices. The NMOS diodes drive two sinks at most.
-- **Bias.** `ibias` (the record's `bias.ibias_ua` into the cell) sets all NMOS sources through unit devices of the record's `bias.unit_n`. The PMOS bias and the cascode gates `vcn` and `vcp` come from long diodes fed by one bias unit each.
+- **Bias.** `ibias` (the record's `bias.ibias_ua` into the cell) sets all NMOS sources through unit devices of the record's `bias.unit_n`. The PMOS bias and the cascode gates `vcn` and `vcp` come from diodes fed by one bias unit each, which the sizing tool places inside the cascode window at every corner.
 
 ## Ports
 
