@@ -857,7 +857,7 @@ def predict(record, folder=None):
                 entry["c2_pf"] = figures["c2_f"] * 1e12
         entry["loop_phase_deg"] = loop_phase(record, [view(record, n) for n in ("cfta1", "cfta2")], code, corner,
                                              folder=folder)
-        entry["idd_ua"] = sum(supply(record, code, corner).values()) * 1e6
+        entry["idd_ua"] = round(sum(supply(record, code, corner).values()) * 1e6, 2)
         result["corners"][corner] = entry
 
     tt = response(record, code, "tt", folder)
@@ -875,7 +875,7 @@ def predict(record, folder=None):
     result["lp_thd_db"] = {corner: 20 * math.log10(lp_thd(record, code, peak, corner, folder))
                            for corner in ("tt", "ss", "ff")}
     result["supply_ua"] = {name: value * 1e6 for name, value in supply(record, code).items()}
-    result["idd_ua"] = sum(result["supply_ua"].values())
+    result["idd_ua"] = round(sum(result["supply_ua"].values()), 2)
     result["headroom"] = {corner: {name: headroom(record, name, code, peak, corner, folder) for name in ("cfta1", "cfta2")}
                           for corner in HEADROOM_CORNERS}
     result["cascodes"] = {corner: cascode_levels(record, code, peak, corner, folder) for corner in HEADROOM_CORNERS}

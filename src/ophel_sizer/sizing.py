@@ -515,7 +515,7 @@ def size(targets, folder=None, command=None, log=None):
         total = sum(blocks.values())
         for name, value in blocks.items():
             budget.say(f"{name}: {value * 1e6:.2f} uA")
-        budget.say(f"total {total * 1e6:.1f} uA against a budget of {targets.idd_a * 1e6:g} uA"
+        budget.say(f"total {total * 1e6:.2f} uA against a budget of {targets.idd_a * 1e6:g} uA"
                    + ("" if total <= targets.idd_a else ", over it"))
         steps = [cascode, pair, mirror, caps, coverage, linearity, reference, budget]
         cells.check_record(record)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from ophel_sizer import check, tables
+from ophel_sizer import check, sizing, tables
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "sizing.md.j2"
@@ -115,7 +115,7 @@ def write(out=ROOT / "doc" / "sizing.md"):
     text = jinja2.Template(TEMPLATE.read_text(), keep_trailing_newline=True, trim_blocks=True,
                            lstrip_blocks=True).render(
         commit=commit, record=record, main_values=main_values(record, first_cut), p=predictions,
-        check_rows=check_rows(figures), steps=steps, shares=sorted(predictions["noise"]["shares"].items(),
+        check_rows=check_rows(figures), steps=steps, paper=sizing.paper_point(10e6, 20e-6, 10e-12), shares=sorted(predictions["noise"]["shares"].items(),
                                                                    key=lambda item: -item[1]))
     out = Path(out)
     out.write_text(text)
