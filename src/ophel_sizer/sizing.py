@@ -82,6 +82,14 @@ FIXED = {
 }
 
 
+# the sized values before their steps run: the hand first cut's
+START = {"pair_l": 2.0, "degeneration_l": 14.7,
+         "cascode_bias_n": {"model": "nfet_01v8", "w": 0.42, "l": 12.0},
+         "cascode_bias_p": {"model": "pfet_01v8_lvt", "w": 0.42, "l": 4.0},
+         "mirror_n": {"model": "nfet_01v8", "w": 8.0, "l": 2.0},
+         "mirror_n_cascode": {"model": "nfet_01v8", "w": 8.0, "l": 0.5}}
+
+
 class SizingError(ValueError):
     pass
 
@@ -407,11 +415,7 @@ def capacitance_check(targets, folder=None):
     """C1 must lie in the drawable range for some degeneration at the 1 MHz code's current; the
     shortest and the longest resistor bound the Gm, so they bound C."""
     unit_ua = unit_current(class_a_current(targets.input_peak_a), CODE_TARGET) * 1e6
-    choices = {"unit_ua": unit_ua, "code": CODE_TARGET, "pair_l": 2.0, "degeneration_l": DEGENERATION[0],
-               "cascode_bias_n": {"model": "nfet_01v8", "w": 0.42, "l": 12.0},
-               "cascode_bias_p": {"model": "pfet_01v8_lvt", "w": 0.42, "l": 4.0},
-               "mirror_n": {"model": "nfet_01v8", "w": 8.0, "l": 2.0},
-               "mirror_n_cascode": {"model": "nfet_01v8", "w": 8.0, "l": 0.5}}
+    choices = dict(copy.deepcopy(START), unit_ua=unit_ua, code=CODE_TARGET)
     found = []
     for l in DEGENERATION:
         choices["degeneration_l"] = l
@@ -439,11 +443,7 @@ def size(targets, folder=None, command=None, log=None):
         if unit_ua <= 0:
             continue
         log(f"code {code}: unit current {unit_ua:g} uA")
-        choices = {"unit_ua": unit_ua, "code": code, "pair_l": 2.0, "degeneration_l": 14.7,
-                   "cascode_bias_n": {"model": "nfet_01v8", "w": 0.42, "l": 12.0},
-                   "cascode_bias_p": {"model": "pfet_01v8_lvt", "w": 0.42, "l": 4.0},
-                   "mirror_n": {"model": "nfet_01v8", "w": 8.0, "l": 2.0},
-                   "mirror_n_cascode": {"model": "nfet_01v8", "w": 8.0, "l": 0.5}, "command": command}
+        choices = dict(copy.deepcopy(START), unit_ua=unit_ua, code=code, command=command)
         record = provisional(assemble(targets, choices), targets, code, folder)
 
         cascode = Step("cascode bias")

@@ -154,6 +154,18 @@ def words(values):
     return " ".join(f"{v:g}" for v in values)
 
 
+def bias_lines(gate_ac=""):
+    """The shared bias sources: VGS, VDS and VSB, mirrored for the PMOS devices."""
+    return ["* BIAS",
+            f"vgs gn 0 0 {gate_ac}".rstrip(),
+            "egp gp 0 gn 0 -1",
+            "vds dn 0 0",
+            "edp dp 0 dn 0 -1",
+            "vsb sb 0 0",
+            "ebn bn 0 sb 0 -1",
+            "ebp bp 0 sb 0 1"]
+
+
 def deck(grid, corner_, kit):
     """One deck for one corner: a DC grid, then noise and gate capacitance at every grid point."""
     instances = grid.instances()
@@ -162,14 +174,7 @@ def deck(grid, corner_, kit):
              kit.lib_line(corner_.process),
              f".temp {corner_.temp:g}",
              "",
-             "* BIAS",
-             "vgs gn 0 0 ac 1",
-             "egp gp 0 gn 0 -1",
-             "vds dn 0 0",
-             "edp dp 0 dn 0 -1",
-             "vsb sb 0 0",
-             "ebn bn 0 sb 0 -1",
-             "ebp bp 0 sb 0 1",
+             *bias_lines("ac 1"),
              "",
              "* DEVICES",
              "* Every drain is held by its own source and sensed into one series chain of 1 ohm",
@@ -245,14 +250,7 @@ def narrow_deck(grid, corner_, kit):
              kit.lib_line(corner_.process),
              f".temp {corner_.temp:g}",
              "",
-             "* BIAS",
-             "vgs gn 0 0",
-             "egp gp 0 gn 0 -1",
-             "vds dn 0 0",
-             "edp dp 0 dn 0 -1",
-             "vsb sb 0 0",
-             "ebn bn 0 sb 0 -1",
-             "ebp bp 0 sb 0 1",
+             *bias_lines(),
              "",
              "* DEVICES"]
     for k, (device, l, w) in enumerate(instances):
