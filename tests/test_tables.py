@@ -140,6 +140,18 @@ def test_damaged_run_fails(tiny, tmp_path, name, damage, message):
         tables.assemble(TINY, folder)
 
 
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[:text.rindex(" v-sweep")], "3 sweeps, not 4"),
+    (lambda text: text.replace(" 8.00000000e-01", " 8.10000000e-01", 1), "does not follow the VGS grid"),
+])
+def test_damaged_narrow_run_fails(tiny, tmp_path, damage, message):
+    source = tiny[0] / "run_tt_narrow" / "narrow.txt"
+    (tmp_path / "narrow.txt").write_text(damage(source.read_text()))
+    assert tables.assemble_narrow(TINY, tiny[0] / "run_tt_narrow")["nfet_01v8"]["id"].shape == (1, 3, 2, 2, 2)
+    with pytest.raises((tables.TableError, spice.SpiceError), match=message):
+        tables.assemble_narrow(TINY, tmp_path)
+
+
 def test_deck_loads_the_library_once_and_runs_one_thread():
     deck = tables.deck(tables.Grid(), tables.corner("ss"), spice.find_kit())
     assert spice.library_loads(deck) == 1

@@ -278,17 +278,22 @@ def narrow_deck(grid, corner_, kit):
     return "\n".join(lines) + "\n"
 
 
+def read_sweeps(path, columns, grid, count):
+    """The DC sweeps of one file as an array of shape (VSB, VDS, VGS, instance, quantity)."""
+    n_vsb, n_vds, n_vgs = len(grid.vsb), len(grid.vds), len(grid.vgs)
+    data = spice.read_wrdata(path, ["v-sweep"] + columns, n_vgs)
+    if data.shape[0] != n_vsb * n_vds:
+        raise TableError(f"{path}: {data.shape[0]} sweeps, not {n_vsb * n_vds}")
+    if not np.allclose(data[:, :, 0], np.array(grid.vgs)[None, :], atol=1e-9):
+        raise TableError(f"{path}: the sweep does not follow the VGS grid")
+    return data[:, :, 1:].reshape(n_vsb, n_vds, n_vgs, count, len(DC_QUANTITIES))
+
+
 def assemble_narrow(grid, folder):
     """Arrays of shape (L, W, VSB, VDS, VGS) of the DC quantities at the narrow widths."""
     instances = grid.narrow_instances()
     dc = [param(k, device, q) for k, (device, _, _) in enumerate(instances) for q in DC_QUANTITIES]
-    n_vsb, n_vds, n_vgs = len(grid.vsb), len(grid.vds), len(grid.vgs)
-    data = spice.read_wrdata(folder / "narrow.txt", ["v-sweep"] + dc, n_vgs)
-    if data.shape[0] != n_vsb * n_vds:
-        raise TableError(f"{folder / 'narrow.txt'}: {data.shape[0]} sweeps, not {n_vsb * n_vds}")
-    if not np.allclose(data[:, :, 0], np.array(grid.vgs)[None, :], atol=1e-9):
-        raise TableError(f"{folder / 'narrow.txt'}: the sweep does not follow the VGS grid")
-    data = data[:, :, 1:].reshape(n_vsb, n_vds, n_vgs, len(instances), len(DC_QUANTITIES))
+    data = read_sweeps(folder / "narrow.txt", dc, grid, len(instances))
     found = {}
     for k, (device, l, w) in enumerate(instances):
         row = found.setdefault(device, {q: {} for q in DC_QUANTITIES})
@@ -305,13 +310,7 @@ def assemble(grid, folder):
     instances = grid.instances()
     dc, noise, ac = columns(grid)
     n_vsb, n_vds, n_vgs = len(grid.vsb), len(grid.vds), len(grid.vgs)
-
-    dc_data = spice.read_wrdata(folder / "dc.txt", ["v-sweep"] + dc, n_vgs)
-    if dc_data.shape[0] != n_vsb * n_vds:
-        raise TableError(f"{folder / 'dc.txt'}: {dc_data.shape[0]} sweeps, not {n_vsb * n_vds}")
-    if not np.allclose(dc_data[:, :, 0], np.array(grid.vgs)[None, :], atol=1e-9):
-        raise TableError(f"{folder / 'dc.txt'}: the sweep does not follow the VGS grid")
-    dc_data = dc_data[:, :, 1:].reshape(n_vsb, n_vds, n_vgs, len(instances), len(DC_QUANTITIES))
+    dc_data = read_sweeps(folder / "dc.txt", dc, grid, len(instances))
 
     noise_data = spice.read_wrdata(folder / "noise.txt", ["frequency"] + noise, 2)
     ac_header = ["frequency"] + [name for name in ac for _ in (0, 1)]
