@@ -27,14 +27,14 @@ def edited(tmp_path, name, changes):
 
 
 def test_the_hand_written_logs_give_the_hand_checked_section(capsys):
-    cfta_results.main(["--note", "the hand-written logs tt.log and ss.log",
-                       f"tt={CASES / 'tt.log'}", f"ss (85 C)={CASES / 'ss.log'}"])
+    cfta_results.main(["--note", "the hand-written logs tt.txt and ss.txt",
+                       f"tt={CASES / 'tt.txt'}", f"ss (85 C)={CASES / 'ss.txt'}"])
     assert capsys.readouterr().out == (CASES / "expected.md").read_text()
 
 
 @pytest.mark.parametrize("order", [["tt", "ss"], ["ss", "tt"]])
 def test_the_corners_keep_the_order_given(order):
-    text = cfta_results.table({corner: cfta_results.read(CASES / f"{corner}.log") for corner in order})
+    text = cfta_results.table({corner: cfta_results.read(CASES / f"{corner}.txt") for corner in order})
     alpha = {"tt": "0.994", "ss": "0.984"}
     assert text.splitlines()[0] == f"| Figure | {order[0]} | {order[1]} | Unit |"
     assert f"| alpha, cfta1 | {alpha[order[0]]} | {alpha[order[1]]} | |" in text
@@ -46,20 +46,20 @@ def test_a_missing_log_fails(tmp_path):
 
 
 def test_a_log_missing_a_figure_fails_and_names_it(tmp_path):
-    path = edited(tmp_path, "tt.log", {"pm2_cmax_deg": None})
+    path = edited(tmp_path, "tt.txt", {"pm2_cmax_deg": None})
     with pytest.raises(SystemExit, match="holds no pm2_cmax_deg$"):
         cfta_results.read(path)
 
 
 @pytest.mark.parametrize("value", ["", "5.21e+01x", "nan", "5_2.1"])
 def test_a_garbled_figure_fails(tmp_path, value):
-    path = edited(tmp_path, "tt.log", {"gm1_us": f"gm1_us = {value}"})
+    path = edited(tmp_path, "tt.txt", {"gm1_us": f"gm1_us = {value}"})
     with pytest.raises(SystemExit, match="line 16 gives gm1_us no number"):
         cfta_results.read(path)
 
 
 def test_a_figure_printed_twice_fails(tmp_path):
-    path = edited(tmp_path, "tt.log", {"fc1_mhz": "fc1_mhz = 2.631e+01\nfc1_mhz = 2.7e+01"})
+    path = edited(tmp_path, "tt.txt", {"fc1_mhz": "fc1_mhz = 2.631e+01\nfc1_mhz = 2.7e+01"})
     with pytest.raises(SystemExit, match="prints fc1_mhz twice"):
         cfta_results.read(path)
 
@@ -67,7 +67,7 @@ def test_a_figure_printed_twice_fails(tmp_path):
 @pytest.mark.parametrize("beta_ap, agrees", [("1.0049", True), ("1.0051", False)])
 def test_the_beta_copies_agree_within_half_a_percent(tmp_path, beta_ap, agrees):
     betas = {"beta2": "1.0000", "beta2_br": "1.0000", "beta2_ap": beta_ap}
-    path = edited(tmp_path, "tt.log", {name: f"{name} = {value}" for name, value in betas.items()})
+    path = edited(tmp_path, "tt.txt", {name: f"{name} = {value}" for name, value in betas.items()})
     if agrees:
         assert cfta_results.read(path)["beta2_ap"] == 1.0049
     else:
@@ -82,11 +82,11 @@ def test_an_entry_without_a_corner_fails():
 
 def test_a_corner_given_twice_fails():
     with pytest.raises(SystemExit, match="'tt' is given twice"):
-        cfta_results.main([f"tt={CASES / 'tt.log'}", f"tt={CASES / 'ss.log'}"])
+        cfta_results.main([f"tt={CASES / 'tt.txt'}", f"tt={CASES / 'ss.txt'}"])
 
 
 def test_a_failing_run_exits_non_zero_and_prints_no_table(tmp_path):
-    run = subprocess.run([sys.executable, str(SCRIPT), f"tt={CASES / 'tt.log'}", f"ss={tmp_path / 'ss.log'}"],
+    run = subprocess.run([sys.executable, str(SCRIPT), f"tt={CASES / 'tt.txt'}", f"ss={tmp_path / 'ss.log'}"],
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert run.stdout == ""
