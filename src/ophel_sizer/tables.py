@@ -166,6 +166,23 @@ def bias_lines(gate_ac=""):
             "ebp bp 0 sb 0 1"]
 
 
+def dc_grid_lines(grid, columns, filename, progress=False):
+    """The control lines of the DC sweeps of VGS at every VSB and VDS, written to one file."""
+    start, stop = grid.vgs[0], grid.vgs[-1]
+    step = (stop - start) / (len(grid.vgs) - 1)
+    return ["save " + " ".join(columns),
+            f"foreach sbias {words(grid.vsb)}",
+            "  alter vsb dc = $sbias",
+            f"  foreach dbias {words(grid.vds)}",
+            "    alter vds dc = $dbias",
+            f"    dc vgs {start:g} {stop:g} {step:g}",
+            f"    wrdata {filename} " + " ".join(columns),
+            "    destroy all",
+            "  end",
+            *(["  echo progress: dc at vsb $sbias"] if progress else []),
+            "end"]
+
+
 def deck(grid, corner_, kit):
     """One deck for one corner: a DC grid, then noise and gate capacitance at every grid point."""
     instances = grid.instances()
@@ -187,8 +204,6 @@ def deck(grid, corner_, kit):
                   f"x{k} d{k} g{k} 0 b{side} sky130_fd_pr__{device} W={grid.width:g} L={l:g} nf=1",
                   f"h{k} o{k} {f'o{k - 1}' if k else '0'} vd{k} 1"]
     out = f"o{len(instances) - 1}"
-    start, stop = grid.vgs[0], grid.vgs[-1]
-    step = (stop - start) / (len(grid.vgs) - 1)
     f_low, f_high = grid.noise_hz
     lines += ["",
               ".control",
@@ -198,17 +213,7 @@ def deck(grid, corner_, kit):
               "set appendwrite",
               "",
               "* DC GRID",
-              "save " + " ".join(dc),
-              f"foreach sbias {words(grid.vsb)}",
-              "  alter vsb dc = $sbias",
-              f"  foreach dbias {words(grid.vds)}",
-              "    alter vds dc = $dbias",
-              f"    dc vgs {start:g} {stop:g} {step:g}",
-              "    wrdata dc.txt " + " ".join(dc),
-              "    destroy all",
-              "  end",
-              "  echo progress: dc at vsb $sbias",
-              "end",
+              *dc_grid_lines(grid, dc, "dc.txt", progress=True),
               "",
               "* NOISE AND GATE CAPACITANCE",
               "* The save list is cleared first, because it would also hold back the noise vectors.",
@@ -244,8 +249,6 @@ def deck(grid, corner_, kit):
 def narrow_deck(grid, corner_, kit):
     instances = grid.narrow_instances()
     dc = [param(k, device, q) for k, (device, _, _) in enumerate(instances) for q in DC_QUANTITIES]
-    start, stop = grid.vgs[0], grid.vgs[-1]
-    step = (stop - start) / (len(grid.vgs) - 1)
     lines = [f"* gm/ID tables at narrow widths, {corner_.name}",
              kit.lib_line(corner_.process),
              f".temp {corner_.temp:g}",
@@ -262,16 +265,7 @@ def narrow_deck(grid, corner_, kit):
               "set wr_vecnames",
               "set wr_singlescale",
               "set appendwrite",
-              "save " + " ".join(dc),
-              f"foreach sbias {words(grid.vsb)}",
-              "  alter vsb dc = $sbias",
-              f"  foreach dbias {words(grid.vds)}",
-              "    alter vds dc = $dbias",
-              f"    dc vgs {start:g} {stop:g} {step:g}",
-              "    wrdata narrow.txt " + " ".join(dc),
-              "    destroy all",
-              "  end",
-              "end",
+              *dc_grid_lines(grid, dc, "narrow.txt"),
               f"echo {spice.DONE}",
               ".endc",
               ".end"]
