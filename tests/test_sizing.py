@@ -124,20 +124,26 @@ def test_mirror_choice_is_the_shortest_within_the_settled_noise_in_either_order(
 # BIAS REFERENCE AGAINST A SECOND SIMULATION
 
 def test_reference_resistor_against_a_direct_run(tmp_path):
-    """I R = VGS(1 unit) - VGS(ratio units): both gate voltages from ngspice at the bias current."""
+    """I R = VGS(diode) - VGS(wide device at VSB = I R): the wide device's source level from ngspice.
+
+    The diode takes the bias current, and the wide device, with its gate on the diode, sinks the
+    same current into a current source, so its source settles at I R of the core.
+    """
     rec = record()
     unit = rec["bias"]["unit_n"]
     current = rec["bias"]["ibias_ua"] * 1e-6
     units = round(current / (unit["current_ua"] * 1e-6))
     ratio = rec["bias"]["reference"]["ratio"]
+    top = 1.8 - predict.diode(rec["bias"]["unit_p"], current / units, "tt", built_folder()).vgs
     kit = spice.find_kit()
-    lines = ["* constant-gm core gate voltages", kit.lib_line("tt"), f"ib1 0 d1 {current:g}", f"ib2 0 d2 {current:g}"]
+    lines = ["* constant-gm core source level", kit.lib_line("tt"), f"ib1 0 d1 {current:g}", f"ib2 s2 0 {current:g}",
+             f"vtop d2 0 {top:g}"]
     # each device is a unit device repeated, as the layout draws it
     for k in range(units):
         lines.append(f"xa{k} d1 d1 0 0 sky130_fd_pr__{unit['model']} W={unit['w']:g} L={unit['l']:g} nf=1")
     for k in range(units * ratio):
-        lines.append(f"xb{k} d2 d2 0 0 sky130_fd_pr__{unit['model']} W={unit['w']:g} L={unit['l']:g} nf=1")
-    lines += [".control", "set num_threads=1", "op", f"let r_ohm = (v(d1) - v(d2)) / {current:g}", "print r_ohm",
+        lines.append(f"xb{k} d2 d1 s2 0 sky130_fd_pr__{unit['model']} W={unit['w']:g} L={unit['l']:g} nf=1")
+    lines += [".control", "set num_threads=1", "op", f"let r_ohm = v(s2) / {current:g}", "print r_ohm",
               f"echo {spice.DONE}", ".endc", ".end"]
     direct = spice.run("\n".join(lines) + "\n", tmp_path, name="reference", values=["r_ohm"]).values["r_ohm"]
     assert predict.reference_resistor(rec, "tt", built_folder()) == pytest.approx(direct, rel=0.03)

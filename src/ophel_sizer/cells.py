@@ -64,7 +64,7 @@ def field(record, path, source):
 
 # RECORD CHECK
 # Every field of the record has a check below, and a field without one is refused, so the
-# record holds nothing that the cells, the bench levels or the predictions do not read.
+# record holds nothing that the cells, the biquad, the bench levels or the predictions do not read.
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
@@ -261,6 +261,11 @@ RECORD_FIELDS = {
         "cascode_bias_n": size("nfet"),
         "cascode_bias_p": size("pfet"),
         "reference": optional_table({"ratio": units, "resistor": size("resistor")}),
+        "startup": optional_table({"pullup": size("pfet", count=units), "sense": size("nfet"),
+                                   "inject": size("nfet")}),
+        "divider": optional_table({"segment": size("resistor"), "segments": units, "vcm_tap": units,
+                                   "vref_tap": units}),
+        "decoupling": optional_table({"cap": size("nfet", count=units)}),
     },
     "follower": {
         "ib_units": units,
@@ -304,12 +309,22 @@ def bias_currents(record, problems):
                         f"bias.unit_n.current_ua ({unit} uA)")
 
 
+def divider_taps(record, problems):
+    divider = record["bias"].get("divider")
+    if divider is None:
+        return
+    for tap in ("vcm_tap", "vref_tap"):
+        if not divider[tap] < divider["segments"]:
+            problems.append(f"bias.divider.{tap}: {divider[tap]} is not inside a string of {divider['segments']} segments")
+
+
 def check_record(record, source="<record>"):
     """The record, or a RecordError that names every bad field on a line of its own."""
     problems = []
     walk(record, RECORD_FIELDS, "", problems)
     if not problems:
         bias_currents(record, problems)
+        divider_taps(record, problems)
     if problems:
         raise RecordError("\n".join(f"{source}: {problem}" for problem in problems))
     return record
@@ -330,10 +345,12 @@ def bias(b, record, source):
     b.mos("MPB", unit_p, "pbias", "pbias", "vdd", p_row)
 
     # cascode gates from long diodes at one bias unit
-    b.mos("MPVN", unit_p, "vcn", "pbias", "vdd", p_row)
-    b.mos("MNVN", field(record, "bias.cascode_bias_n", source), "vcn", "vcn", "vss", n_row)
+    # vcn is fed by a copy of the vcp diode, never from pbias: pbias needs vcn on MNPC, and a
+    # feed from pbias gave the cell a second state with both lines off after a slow supply ramp.
     b.mos("MNVP", unit_n, "vcp", "ibias", "vss", n_row)
     b.mos("MPVP", field(record, "bias.cascode_bias_p", source), "vcp", "vcp", "vdd", p_row)
+    b.mos("MPVN", field(record, "bias.cascode_bias_p", source), "vcn", "vcp", "vdd", p_row)
+    b.mos("MNVN", field(record, "bias.cascode_bias_n", source), "vcn", "vcn", "vss", n_row)
 
 
 # CURRENT FOLLOWER
@@ -557,6 +574,13 @@ def levels_include(record, source="<record>"):
              f".param vref_level={levels['vref']!r}",
              f".param ibias_level={record['bias']['ibias_ua']!r}u"]
     lines += [f".param is_code{k}={code_1mhz >> k & 1}" for k in range(CODE_BITS)]
+    divider = record["bias"].get("divider")
+    if divider:
+        lines.append(f".param vcm_fraction={divider['vcm_tap'] / divider['segments']!r} "
+                     f"vref_fraction={divider['vref_tap'] / divider['segments']!r}")
+    for name in ("unit_n", "unit_p"):
+        unit = record["bias"][name]
+        lines.append(f".param {name}_w={unit['w']!r} {name}_l={unit['l']!r}")
     lines += [f".param cin_max={levels['cin_max_pf']!r}p",
               ".csparam vref_level={vref_level}",
               ".csparam cin_max={cin_max}"]

@@ -125,7 +125,7 @@ def predicted(record, folder=None):
     band = predict.noise(record, code, response["c1_f"], response["c2_f"], response["f0_hz"], CORNER, folder,
                          with_body=False)
     figures["noise_na"] = band["rms_a"] * 1e9
-    blocks = predict.supply(record, code, CORNER)
+    blocks = predict.supply(record, code, CORNER, folder)
     figures["idd_ua"] = sum(v for k, v in blocks.items() if k.startswith("cfta")) * 1e6
     return figures
 

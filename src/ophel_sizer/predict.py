@@ -614,7 +614,7 @@ def response(record, code, corner, folder=None, poles=True):
     return figures
 
 
-def supply(record, code, corner="tt"):
+def supply(record, code, corner="tt", folder=None):
     """Supply current (A) by block at a code, from the branch currents that the topology sets."""
     f_ = record["follower"]
     unit = unit_current(record)
@@ -633,18 +633,31 @@ def supply(record, code, corner="tt"):
     reference = record["bias"].get("reference")
     if reference:
         blocks["constant-gm reference"] = 2 * ibias
+    divider = record["bias"].get("divider")
+    if divider:
+        blocks["reference cascode gate"] = unit
+        string = divider["segments"] * resistance(divider["segment"], corner, folder)
+        blocks["vcm and vref divider"] = vdd_of(corner) / string
     return blocks
 
 
 def reference_resistor(record, corner="tt", folder=None):
-    """Resistor of a constant-gm core: I R = VGS(1 unit) - VGS(ratio units), both at the bias current."""
+    """Resistor of a constant-gm core: I R = VGS(diode) - VGS(wide device), both at the bias current.
+
+    The wide device's source sits on the resistor, so its VGS is read at VSB = I R, and its drain
+    sits one PMOS VSG below the supply.
+    """
     ref = record["bias"]["reference"]
     unit = record["bias"]["unit_n"]
     current = record["bias"]["ibias_ua"] * 1e-6
     units = round(current / unit_current(record))
     one = diode(unit, current / units, corner, folder)
-    wide = diode(unit, current / (units * ref["ratio"]), corner, folder)
-    return (one.vgs - wide.vgs) / current
+    top = vdd_of(corner) - diode(record["bias"]["unit_p"], current / units, corner, folder).vgs
+    drop = 0.0
+    for _ in range(20):
+        wide = device(unit, current / (units * ref["ratio"]), corner, vds=top - drop, vsb=drop, folder=folder)
+        drop = one.vgs - wide.vgs
+    return drop / current
 
 
 def headroom(record, name, code, peak, corner, folder=None):
@@ -763,6 +776,23 @@ def z1_window(record, corner, folder=None):
             "bottom_v": sum(d.vdsat for d in bottom) + MIN_MARGIN}
 
 
+def vref_window(record, corner, folder=None):
+    """Lowest and highest z1 at which both the pair and the CF1 z copy keep their margins.
+
+    The top is the z copy's, from z1_window. The bottom is the lowest z1 that a fully steered
+    pair reaches with its tails still MIN_MARGIN over vdsat: the pair's own range below its
+    reference, with the reference lowered until the tail margin at that end is used up.
+    """
+    copy = z1_window(record, corner, folder)
+    units = view(record, "cfta1").units(record["transconductor"]["code_1mhz"])
+    transfer = unit_transfer(record, corner, levels(record, corner, units, folder).drain, folder)
+    tail = device(record["bias"]["unit_n"], unit_current(record), corner, vds=0.3, folder=folder)
+    spare = transfer.source_low[0] - tail.vdsat - MIN_MARGIN
+    pair_bottom = record["levels"]["vref"] + transfer.vd[0] - spare
+    bottom = max(copy["bottom_v"], float(pair_bottom))
+    return {"top_v": copy["top_v"], "bottom_v": bottom, "centre_v": (copy["top_v"] + bottom) / 2}
+
+
 def loop_distortion(record, code, amplitude, corner, folder=None, periods=12, steps=64):
     """THD of the low-pass output for a sine input at f0/10, from the biquad's own equations in time.
 
@@ -857,7 +887,7 @@ def predict(record, folder=None):
                 entry["c2_pf"] = figures["c2_f"] * 1e12
         entry["loop_phase_deg"] = loop_phase(record, [view(record, n) for n in ("cfta1", "cfta2")], code, corner,
                                              folder=folder)
-        entry["idd_ua"] = round(sum(supply(record, code, corner).values()) * 1e6, 2)
+        entry["idd_ua"] = round(sum(supply(record, code, corner, folder).values()) * 1e6, 2)
         result["corners"][corner] = entry
 
     tt = response(record, code, "tt", folder)
@@ -874,7 +904,7 @@ def predict(record, folder=None):
     result["dr_db"] = 20 * math.log10(worst / math.sqrt(2) / band["rms_a"])
     result["lp_thd_db"] = {corner: 20 * math.log10(lp_thd(record, code, peak, corner, folder))
                            for corner in ("tt", "ss", "ff")}
-    result["supply_ua"] = {name: value * 1e6 for name, value in supply(record, code).items()}
+    result["supply_ua"] = {name: value * 1e6 for name, value in supply(record, code, folder=folder).items()}
     result["idd_ua"] = round(sum(result["supply_ua"].values()), 2)
     result["headroom"] = {corner: {name: headroom(record, name, code, peak, corner, folder) for name in ("cfta1", "cfta2")}
                           for corner in HEADROOM_CORNERS}

@@ -37,6 +37,9 @@ PLATE_MAX_UM = 30.0  # side of one MIM plate
 C_RANGE = (0.5e-12, 50e-12)  # below, the pair gates are over a fifth of C; above, one MIM takes half the area limit
 PLATE_GRID_UM = 0.01
 REFERENCE_RATIO = 4
+DIVIDER_SEGMENTS = 16  # equal res_xhigh_po_0p35 segments from vdd to vss, tapped for vcm and vref
+DIVIDER_CURRENT = 0.5e-6  # A at tt
+LEVEL_CORNER = "ss_cold"  # vref at the centre of the z1 window here, where the pair's tails bind
 HEADROOM_CORNERS = ("ss", "ss_cold")
 
 # Devices that no step of this part sizes. The follower and its compensation are held by the
@@ -60,7 +63,9 @@ FIXED = {
                 "load": {"model": "pfet_01v8_lvt", "w": 4.0, "l": 0.5}},
         "compensation": {"cc": {"model": "nfet_01v8", "w": 10.0, "l": 6.0, "count": 6},
                          "cf": {"model": "nfet_01v8", "w": 2.0, "l": 6.0},
-                         "rz": {"model": "res_xhigh_po_0p35", "l": 2.2}},
+                         # 16 kohm of res_high_po: the kit's res_xhigh_po body model turns negative
+                         # above about 7 V per um of length, and a supply dip drove the short one there
+                         "rz": {"model": "res_high_po_0p35", "l": 15.12}},
     },
     "transconductor": {
         "groups": [1, 2, 4, 8, 16],
@@ -73,6 +78,12 @@ FIXED = {
     "logic": {"n": {"model": "nfet_01v8", "w": 0.84, "l": 0.15}, "p": {"model": "pfet_01v8_lvt", "w": 1.68, "l": 0.35},
               "park_n": {"model": "nfet_01v8", "w": 2.0, "l": 0.15},
               "park_p": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35}},
+    # start-up of the constant-gm core: a weak pull-up, a sense device on the NMOS diode and two
+    # injectors, one into the core and one that pulls the PMOS cascode gate down
+    "startup": {"pullup": {"model": "pfet_01v8", "w": 0.42, "l": 20.0, "count": 4},
+                "sense": {"model": "nfet_01v8", "w": 2.0, "l": 1.0},
+                "inject": {"model": "nfet_01v8", "w": 0.42, "l": 1.0}},
+    "decoupling": {"cap": {"model": "nfet_01v8", "w": 10.0, "l": 10.0, "count": 5}},  # on vcm and on vref
     "cells": {
         "cfta1": {"about": "lossless integrator", "zc": [],
                   "outputs": [["xn", "-"], ["xp_lp", "+"], ["xp_br", "+"], ["xp_ap", "+"]]},
@@ -222,6 +233,10 @@ def assemble(targets, choices):
         "logic": fixed["logic"],
         "cells": fixed["cells"],
     }
+    if "divider" in choices:
+        record["bias"]["startup"] = fixed["startup"]
+        record["bias"]["divider"] = choices["divider"]
+        record["bias"]["decoupling"] = fixed["decoupling"]
     if "capacitors" in choices:
         record["capacitors"] = choices["capacitors"]
     record["cells"]["cfta1"]["scale"] = targets.k
@@ -397,6 +412,37 @@ def reference_step(record, folder, step):
     return l
 
 
+def divider_step(record, folder, step):
+    """Taps of one resistor string for vcm and vref, and the length of its segments.
+
+    Both levels are fractions of the supply. vcm is the record's level at the lowest supply of
+    the corners, where the follower's headroom binds, and vref is the centre of the z1 window at
+    LEVEL_CORNER.
+    """
+    segments = DIVIDER_SEGMENTS
+    low = tables.corner(LEVEL_CORNER).vdd
+    centre = predict.vref_window(record, LEVEL_CORNER, folder)["centre_v"]
+    vcm_tap = round(segments * record["levels"]["vcm"] / low)
+    vref_tap = round(segments * centre / low)
+    if vref_tap <= vcm_tap:
+        raise SizingError(f"vref ({centre:.3f} V) and vcm ({record['levels']['vcm']:g} V) fall on one tap of "
+                          f"{segments} segments")
+    resistor = predict.passives("tt", folder)["res_xhigh_po_0p35"]
+    ohms = tables.corner("tt").vdd / DIVIDER_CURRENT / segments
+    l = round_to((ohms - resistor["end_ohm"]) / resistor["ohm_per_um"], 0.01)
+    step.say(f"z1 window at {LEVEL_CORNER}: centre {centre:.3f} V, so vref tap {vref_tap} of {segments} "
+             f"({vref_tap / segments * low:.3f} V at {low:g} V); vcm tap {vcm_tap} "
+             f"({vcm_tap / segments * low:.3f} V at {low:g} V)")
+    for corner in predict.CORNERS:
+        vdd = tables.corner(corner).vdd
+        window = predict.vref_window(record, corner, folder)
+        step.say(f"{corner}: vref {vref_tap / segments * vdd:.3f} V in a window of {window['bottom_v']:.3f} to "
+                 f"{window['top_v']:.3f} V, vcm {vcm_tap / segments * vdd:.3f} V")
+    step.say(f"segments res_xhigh_po_0p35 L {l:g} um ({ohms / 1e3:.0f} kohm), {DIVIDER_CURRENT * 1e6:g} uA at tt")
+    return {"segment": {"model": "res_xhigh_po_0p35", "l": l}, "segments": segments, "vcm_tap": vcm_tap,
+            "vref_tap": vref_tap}
+
+
 def paper_point(f0, is_a, c, folder=None):
     """Feasibility of a plain pair (no degeneration) at IS split over its two sides: the gm/ID it needs
     against the largest gm/ID that the tables give for either NMOS device at any corner."""
@@ -510,14 +556,18 @@ def size(targets, folder=None, command=None, log=None):
         choices["reference_l"] = reference_step(record, folder, reference)
         record = assemble(targets, choices)
 
+        references = Step("vcm and vref")
+        choices["divider"] = divider_step(record, folder, references)
+        record = assemble(targets, choices)
+
         budget = Step("supply")
-        blocks = predict.supply(record, code)
+        blocks = predict.supply(record, code, folder=folder)
         total = sum(blocks.values())
         for name, value in blocks.items():
             budget.say(f"{name}: {value * 1e6:.2f} uA")
         budget.say(f"total {total * 1e6:.2f} uA against a budget of {targets.idd_a * 1e6:g} uA"
                    + ("" if total <= targets.idd_a else ", over it"))
-        steps = [cascode, pair, mirror, caps, coverage, linearity, reference, budget]
+        steps = [cascode, pair, mirror, caps, coverage, linearity, reference, references, budget]
         cells.check_record(record)
         return record, steps
     raise SizingError("no IS code covers the tuning range at every corner")
