@@ -36,7 +36,7 @@ export PYTHONPATH := $(CURDIR)/src
 all: cells tables sizing
 
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
-       $(CELLS:%=build/xschem/%.sch) \
+       $(CELLS:%=build/xschem/%.sch) build/xschem/biquad.sch build/xschem/biquad.spice build/xschem/biquad.sym \
        build/spice/kit.spice build/spice/cfta_levels.spice build/spice/cfta_replicas.spice
 
 # PYTHON ENVIRONMENT
@@ -50,13 +50,34 @@ build/netlist/%.json: $(RECORD) src/ophel_sizer/cells.py src/ophel_sizer/cellnet
                       $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.cells $(RECORD) $* $@
 
+# BIQUAD BLOCK: the cells, C1 and C2, the bias and the references
+build/netlist/biquad.json: $(RECORD) src/ophel_sizer/biquad.py src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py \
+                           layout/devices.json $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.biquad $(RECORD) $@
+
 # SCHEMATICS, typed out and netlisted for LVS
 # Generated schematics stay in build/, and sign-off compares them with the committed ones.
 # `make views` copies them into xschem/ when a designer means to change the committed views.
 build/xschem/%.sch build/xschem/%.spice: build/netlist/%.json src/ophel_sizer/schematic.py src/ophel_sizer/cellnet.py
 	$(PYTHON) -m ophel_sizer.schematic $< build/xschem/$*.sch --lvs build/xschem
 
-views: $(CELLS:%=build/xschem/%.sch)
+# Cell symbols, which the block schematic places
+BLOCK_SOURCES := src/ophel_sizer/blockschem.py src/ophel_sizer/schematic.py src/ophel_sizer/cellnet.py
+
+$(CELLS:%=build/xschem/%.sym): build/xschem/%.sym: build/netlist/%.json $(BLOCK_SOURCES)
+	$(PYTHON) -m ophel_sizer.blockschem $< --symbol $@
+
+# The block netlist holds the block's own devices and the cell instances only, so a bench
+# includes the cell netlists beside it.
+build/xschem/biquad.sch build/xschem/biquad.spice &: build/netlist/biquad.json $(CELLS:%=build/netlist/%.json) \
+                                                     $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
+                                                     $(BLOCK_SOURCES)
+	$(PYTHON) -m ophel_sizer.blockschem $< build/xschem/biquad.sch --lvs build/xschem
+
+build/xschem/biquad.sym: build/netlist/biquad.json $(BLOCK_SOURCES)
+	$(PYTHON) -m ophel_sizer.blockschem $< --symbol $@
+
+views: $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym) build/xschem/biquad.sch build/xschem/biquad.sym
 	cp $^ xschem/
 
 # BENCH INCLUDES

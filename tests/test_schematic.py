@@ -37,14 +37,6 @@ def toy_run(tmp_path_factory):
     }
 
 
-@pytest.fixture
-def home(tmp_path, monkeypatch):
-    path = tmp_path / "home"
-    path.mkdir()
-    monkeypatch.setenv("HOME", str(path))
-    return path
-
-
 def edited_netlist(toy_run, tmp_path, old, new):
     text = toy_run["spice"].read_text()
     assert old in text

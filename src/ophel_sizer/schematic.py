@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,11 +23,22 @@ SYMBOLS = {
     "sky130_fd_pr__pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym",
     "sky130_fd_pr__res_xhigh_po_0p35": "sky130_fd_pr/res_xhigh_po_0p35.sym",
     "sky130_fd_pr__res_high_po_0p35": "sky130_fd_pr/res_high_po_0p35.sym",
+    "sky130_fd_pr__cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym",
 }
-SYMBOL_PINS = {"D": "d", "G": "g", "S": "s", "B": "b", "P": "p", "M": "n"}  # kit pin to record pin
+SYMBOL_PINS = {  # kit pin to record pin
+    "D": "d", "G": "g", "S": "s", "B": "b", "P": "p", "M": "n", "c0": "c0", "c1": "c1",
+}
 
-MOS_PARAMETERS = ("l", "w", "nf", "m")
-RES_PARAMETERS = ("l", "mult", "m")
+# The MIM capacitor sits in blocks only, so it has no entry in the layout's device file.
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+CAP_PINS = ("c0", "c1")  # top plate (capm), bottom plate (met3)
+
+PARAMETERS = {"mos": ("l", "w", "nf", "m"), "res": ("l", "mult", "m"), "cap": ("w", "l", "m")}
+ATTRIBUTES = {
+    "mos": ("W", "L", "nf", "mult", "model", "spiceprefix"),
+    "res": ("L", "mult", "model", "spiceprefix"),
+    "cap": ("W", "L", "MF", "model", "spiceprefix"),
+}
 TOLERANCE = 1e-3  # relative, on W and L
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -65,7 +77,7 @@ def symbol_dir(kit=KIT):
     return Path(root) / kit / "libs.tech" / "xschem"
 
 
-def _property_block(text, tag, path):
+def property_block(text, tag, path):
     match = re.search(rf"^{tag} \{{", text, re.MULTILINE)
     if not match:
         raise SchematicError(f"{path}: no {tag} block")
@@ -102,7 +114,7 @@ def read_symbol(path):
     if not pins:
         raise SchematicError(f"{path}: no pins")
 
-    return Symbol(path, tuple(pins), _template(_property_block(text, "K", path), path))
+    return Symbol(path, tuple(pins), _template(property_block(text, "K", path), path))
 
 
 def _template(block, path):
@@ -130,16 +142,26 @@ def kit_symbol(model, kit=KIT):
     symbol = read_symbol(symbol_dir(kit) / SYMBOLS[model])
 
     # pins and template keys
-    record_pins = cellnet.MODELS[model][0]
+    record_pins = model_pins(model)
     names = [pin for pin, _, _ in symbol.pins]
     if sorted(SYMBOL_PINS.get(pin, pin) for pin in names) != sorted(record_pins):
         raise SchematicError(
             f"{symbol.path}: pins {', '.join(names)} do not match {model} pins {', '.join(record_pins)}"
         )
-    for key in _attributes(model):
+    for key in ATTRIBUTES[model_kind(model)]:
         if not re.search(rf"(?:^|\s){key}=", symbol.template):
             raise SchematicError(f"{symbol.path}: template has no {key}")
     return symbol
+
+
+def model_kind(model):
+    if model == MIM:
+        return "cap"
+    return "mos" if cellnet.MODELS[model][0] == cellnet.MOS_PINS else "res"
+
+
+def model_pins(model):
+    return CAP_PINS if model == MIM else cellnet.MODELS[model][0]
 
 
 def netlist_pin_order(model, kit=KIT):
@@ -157,12 +179,6 @@ def number(value):
     return f"{float(value):.12g}"
 
 
-def _attributes(model):
-    if cellnet.MODELS[model][0] == cellnet.MOS_PINS:
-        return ("W", "L", "nf", "mult", "model", "spiceprefix")
-    return ("L", "mult", "model", "spiceprefix")
-
-
 def _instance_properties(device):
     model = device["model"]
     values = {
@@ -170,10 +186,12 @@ def _instance_properties(device):
         "L": number(device["l"]),
         "nf": "1",
         "mult": "1",
+        "MF": "1",
         "model": model.removeprefix("sky130_fd_pr__"),
         "spiceprefix": "X",
     }
-    return " ".join([f"name={device['name']}"] + [f"{key}={values[key]}" for key in _attributes(model)])
+    attributes = ATTRIBUTES[model_kind(model)]
+    return " ".join([f"name={device['name']}"] + [f"{key}={values[key]}" for key in attributes])
 
 
 def _check_names(cell, source):
@@ -227,6 +245,68 @@ def _wire(start, end, net):
     return f"N {number(x1)} {number(y1)} {number(x2)} {number(y2)} {{lab={net}}}"
 
 
+def device_nets(device, symbol):
+    return {pin: device["pins"][SYMBOL_PINS[pin]] for pin, _, _ in symbol.pins}
+
+
+class Sheet:
+    """Schematic text in the order xschem saves it: texts, then wires, then instances."""
+
+    def __init__(self, title, note):
+        self.texts = [
+            f"T {{{title}}} 0 -260 0 0 0.8 0.8 {{}}",
+            f"T {{{note}}} 0 -180 0 0 0.4 0.4 {{}}",
+        ]
+        self.wires = []
+        self.instances = []
+        self.labels = 0
+
+    def heading(self, text, x, y):
+        self.texts.append(f"T {{{text}}} {x} {y} 0 0 0.5 0.5 {{}}")
+
+    def ports(self, cell):
+        # The order of the port instances sets the .subckt order.
+        for i, port in enumerate(cell["ports"]):
+            kind = port_symbol(cell, port)
+            flip = 1 if kind == "ipin.sym" else 0
+            self.instances.append(f"C {{{kind}}} 0 {i * PORT_PITCH} 0 {flip} {{name=p{i + 1} lab={port}}}")
+
+    def place(self, symbol_name, pins, x, y, properties, nets, label_at=_pin_label):
+        """An instance with a wire and a lab_pin on every pin; nets maps each symbol pin to its net."""
+        self.instances.append(f"C {{{symbol_name}}} {number(x)} {number(y)} 0 0 {{{properties}}}")
+        for pin, px, py in pins:
+            end, flip = label_at(x, y, px, py)
+            self.wires.append(_wire((x + px, y + py), end, nets[pin]))
+            self.labels += 1
+            place = f"{number(end[0])} {number(end[1])} 0 {flip}"
+            self.instances.append(f"C {{lab_pin.sym}} {place} {{name=l{self.labels} lab={nets[pin]}}}")
+
+    def device_rows(self, rows, symbols, origin_x, heading_x, pitch, y):
+        """Kit devices in rows of (heading, devices) from y down; returns the y below the last row."""
+        for heading, members in rows:
+            self.heading(heading, heading_x, y)
+            for k, device in enumerate(members):
+                x = origin_x + (k % PER_LINE) * pitch
+                yd = y + ROW_HEAD + (k // PER_LINE) * LINE_PITCH
+                symbol = symbols[device["model"]]
+                self.place(SYMBOLS[device["model"]], symbol.pins, x, yd, _instance_properties(device),
+                           device_nets(device, symbol))
+            y += ROW_HEAD + max(1, math.ceil(len(members) / PER_LINE)) * LINE_PITCH
+        return y
+
+    def text(self):
+        header = [XSCHEM_VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
+        return "\n".join(header + self.texts + self.wires + self.instances) + "\n"
+
+
+def left_reach(nets):
+    return 20 * math.ceil((SIDE_STUB + 40 + CHARACTER * max(len(net) for net in nets)) / 20)
+
+
+def port_column(ports):
+    return 20 * math.ceil((60 + CHARACTER * max(len(port) for port in ports)) / 20) + 100
+
+
 def generate(cell, source="<cell>", kit=KIT):
     cellnet.validate(cell, source)
     _check_names(cell, source)
@@ -234,49 +314,20 @@ def generate(cell, source="<cell>", kit=KIT):
 
     # grid from the longest names
     nets = sorted({net for device in cell["devices"] for net in device["pins"].values()})
-    pitch = column_pitch(nets)
-    left_reach = 20 * math.ceil((SIDE_STUB + 40 + CHARACTER * max(len(net) for net in nets)) / 20)
-    origin_x = 20 * math.ceil((60 + CHARACTER * max(len(port) for port in cell["ports"])) / 20) + 100 + left_reach
+    reach = left_reach(nets)
+    origin_x = port_column(cell["ports"]) + reach
 
-    # xschem keeps texts, then wires, then instances, and the order of the port instances sets the .subckt order.
-    texts = [
-        f"T {{{cell['cell']}}} 0 -260 0 0 0.8 0.8 {{}}",
-        f"T {{{NOTE}}} 0 -180 0 0 0.4 0.4 {{}}",
-    ]
-    wires = []
-    instances = []
-
-    # PORTS
-    for i, port in enumerate(cell["ports"]):
-        kind = port_symbol(cell, port)
-        flip = 1 if kind == "ipin.sym" else 0
-        instances.append(f"C {{{kind}}} 0 {i * PORT_PITCH} 0 {flip} {{name=p{i + 1} lab={port}}}")
+    sheet = Sheet(cell["cell"], NOTE)
+    sheet.ports(cell)
 
     # DEVICES BY ROW
     # The first row of the record is drawn at the bottom, as the layout stacks it.
-    labels = 0
-    y = 0
+    rows = []
     for row in reversed(cell["rows"]):
         members = [device for device in cell["devices"] if device["row"] == row["name"]]
-        texts.append(f"T {{row {row['name']} ({row['kind']})}} {origin_x - left_reach} {y} 0 0 0.5 0.5 {{}}")
-
-        for k, device in enumerate(members):
-            x = origin_x + (k % PER_LINE) * pitch
-            yd = y + ROW_HEAD + (k // PER_LINE) * LINE_PITCH
-            instances.append(f"C {{{SYMBOLS[device['model']]}}} {x} {yd} 0 0 {{{_instance_properties(device)}}}")
-
-            for pin, px, py in symbols[device["model"]].pins:
-                net = device["pins"][SYMBOL_PINS[pin]]
-                end, flip = _pin_label(x, yd, px, py)
-                wires.append(_wire((x + px, yd + py), end, net))
-                labels += 1
-                place = f"{number(end[0])} {number(end[1])} 0 {flip}"
-                instances.append(f"C {{lab_pin.sym}} {place} {{name=l{labels} lab={net}}}")
-
-        y += ROW_HEAD + max(1, math.ceil(len(members) / PER_LINE)) * LINE_PITCH
-
-    header = [XSCHEM_VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
-    return "\n".join(header + texts + wires + instances) + "\n"
+        rows.append((f"row {row['name']} ({row['kind']})", members))
+    sheet.device_rows(rows, symbols, origin_x, origin_x - reach, column_pitch(nets), 0)
+    return sheet.text()
 
 
 def write_schematic(json_path, sch_path, kit=KIT):
@@ -294,7 +345,7 @@ def write_schematic(json_path, sch_path, kit=KIT):
 
 # NETLISTING
 
-def xschem_command(sch_path, out_dir, kit=KIT):
+def xschem_command(sch_path, out_dir, kit=KIT, log=None):
     rcfile = symbol_dir(kit) / "xschemrc"
     if not rcfile.is_file():
         raise SchematicError(f"{rcfile}: kit xschemrc not found")
@@ -307,8 +358,7 @@ def xschem_command(sch_path, out_dir, kit=KIT):
         "--rcfile", str(rcfile),
         "-o", str(out_dir),
         "-N", f"{Path(sch_path).stem}.spice",
-        str(sch_path),
-    ]
+    ] + (["-l", str(log)] if log else []) + [str(sch_path)]
 
 
 def check_netlist_file(spice_path):
@@ -330,7 +380,6 @@ def netlist(sch_path, out_dir, kit=KIT):
     out_dir = Path(out_dir).resolve()
     if not sch_path.is_file():
         raise SchematicError(f"{sch_path}: schematic not found")
-    command = xschem_command(sch_path, out_dir, kit)
 
     # xschem state and a fresh output
     home = os.environ.get("HOME")
@@ -344,17 +393,27 @@ def netlist(sch_path, out_dir, kit=KIT):
     # Drop DISPLAY because a batch xschem can wait forever on an unreachable X server.
     environment = {key: value for key, value in os.environ.items() if key != "DISPLAY"}
 
-    # run xschem
-    try:
-        run = subprocess.run(
-            command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-            env=environment, timeout=XSCHEM_TIMEOUT,
-        )
-    except subprocess.TimeoutExpired:
-        raise SchematicError(f"{sch_path}: xschem did not finish within {XSCHEM_TIMEOUT} s") from None
+    # xschem looks for a symbol given by a bare file name (a cell symbol placed in a block) in its
+    # working folder only, so it runs in the schematic's folder.
+    with tempfile.TemporaryDirectory() as scratch:
+        log = Path(scratch) / "xschem.log"
+        command = xschem_command(sch_path, out_dir, kit, log)
+        try:
+            run = subprocess.run(
+                command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                env=environment, timeout=XSCHEM_TIMEOUT, cwd=sch_path.parent,
+            )
+        except subprocess.TimeoutExpired:
+            raise SchematicError(f"{sch_path}: xschem did not finish within {XSCHEM_TIMEOUT} s") from None
+        logged = log.read_text(errors="replace").splitlines() if log.is_file() else []
+
+    # xschem names an undriven net in its log only, and exits with 10.
     if run.returncode != 0:
-        tail = (run.stderr or run.stdout).strip().splitlines()[-5:]
-        raise SchematicError(f"{sch_path}: xschem exited with {run.returncode}: {' | '.join(tail)}")
+        if spice_path.is_file() and "IS MISSING" in spice_path.read_text():
+            check_netlist_file(spice_path)
+        errors = [line.strip() for line in logged if line.lower().startswith("error")]
+        detail = errors or (run.stderr or run.stdout).strip().splitlines()[-5:]
+        raise SchematicError(f"{sch_path}: xschem exited with {run.returncode}: {' | '.join(detail)}")
     return check_netlist_file(spice_path)
 
 
@@ -387,7 +446,7 @@ def _value(text, where):
 def _device(tokens, where, orders, kit):
     split = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
     model = tokens[split - 1] if split >= 2 else None
-    if model not in cellnet.MODELS:
+    if model not in SYMBOLS:
         raise SchematicError(f"{where}: unknown model {model!r} in: {' '.join(tokens)}")
     if model not in orders:
         orders[model] = netlist_pin_order(model, kit)
@@ -401,7 +460,7 @@ def _device(tokens, where, orders, kit):
         if not key or not value or key.lower() in parameters:
             raise SchematicError(f"{where}: cannot read parameter {token!r}")
         parameters[key.lower()] = _value(value, f"{where} {key}")
-    expected = MOS_PARAMETERS if cellnet.MODELS[model][0] == cellnet.MOS_PINS else RES_PARAMETERS
+    expected = PARAMETERS[model_kind(model)]
     if sorted(parameters) != sorted(expected):
         raise SchematicError(f"{where}: parameters {', '.join(parameters)} where {', '.join(expected)} were expected")
 
@@ -409,7 +468,17 @@ def _device(tokens, where, orders, kit):
     return tokens[0][1:], {"model": model, "pins": dict(zip(orders[model], nodes)), "parameters": parameters}
 
 
-def read_netlist(spice_path, kit=KIT):
+def _instance(tokens, where, cells):
+    cell = tokens[-1]
+    nets = tokens[1:-1]
+    if len(nets) != len(cells[cell]):
+        raise SchematicError(f"{where}: {len(nets)} nets for {cell}, which has {len(cells[cell])} ports")
+    return {"cell": cell, "nets": nets}
+
+
+def read_netlist(spice_path, kit=KIT, cells=None):
+    """cells maps each sub-cell that a block may place to its ports."""
+    cells = cells or {}
     spice_path = Path(spice_path)
     try:
         text = spice_path.read_text()
@@ -421,6 +490,8 @@ def read_netlist(spice_path, kit=KIT):
     pininfo = None
     ended = False
     devices = {}
+    instances = {}
+    seen = set()
     orders = {}
     for n, statement in _statements(text, spice_path):
         where = f"{spice_path}:{n}"
@@ -430,6 +501,13 @@ def read_netlist(spice_path, kit=KIT):
             raise SchematicError(f"{where}: xschem could not find a symbol: {statement}")
         if statement.startswith("** sch_path:"):
             continue
+        if statement.startswith("* expanding"):
+            symbol = re.search(r"symbol:\s*(\S+)", statement)
+            raise SchematicError(
+                f"{where}: xschem wrote the body of {symbol.group(1) if symbol else 'a symbol'} into this netlist, "
+                "where ngspice would meet it a second time beside the cell's own netlist. "
+                "The cell symbol must carry spice_primitive=true."
+            )
         if head == "*.pininfo":
             pininfo = [tuple(token.split(":", 1)) for token in tokens[1:]]
             if any(len(entry) != 2 for entry in pininfo):
@@ -448,10 +526,21 @@ def read_netlist(spice_path, kit=KIT):
             ended = True
             continue
         if head.startswith("x") and subckt is not None and not ended:
-            name, device = _device(tokens, where, orders, kit)
-            if name in devices:
-                raise SchematicError(f"{where}: device {name} appears twice")
-            devices[name] = device | {"line": n}
+            split = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+            if tokens[split - 1] in cells:
+                if split < len(tokens):
+                    raise SchematicError(f"{where}: {tokens[0]} places {tokens[split - 1]} with parameters "
+                                         f"{' '.join(tokens[split:])}, which a cell instance must not carry")
+                kind, name, entry, table = "instance", tokens[0], _instance(tokens, where, cells), instances
+            else:
+                kind, table = "device", devices
+                name, entry = _device(tokens, where, orders, kit)
+
+            # ngspice folds case, so xa and XA would be one name
+            if head in seen:
+                raise SchematicError(f"{where}: {kind} {name} appears twice")
+            seen.add(head)
+            table[name] = entry | {"line": n}
             continue
         raise SchematicError(f"{where}: cannot parse: {statement}")
 
@@ -459,15 +548,14 @@ def read_netlist(spice_path, kit=KIT):
         raise SchematicError(f"{spice_path}: no .subckt")
     if not ended:
         raise SchematicError(f"{spice_path}: .subckt {subckt[0]} has no .ends")
-    return {"cell": subckt[0], "ports": subckt[1], "pininfo": pininfo, "devices": devices}
+    return {"cell": subckt[0], "ports": subckt[1], "pininfo": pininfo, "devices": devices, "instances": instances}
 
 
 def _near(drawn, recorded):
     return abs(drawn - recorded) <= TOLERANCE * abs(recorded)
 
 
-def differences(cell, parsed):
-    # subcircuit header
+def header_differences(cell, parsed):
     found = []
     if parsed["cell"] != cell["cell"]:
         found.append(f"subcircuit is {parsed['cell']}, the record is {cell['cell']}")
@@ -479,10 +567,13 @@ def differences(cell, parsed):
     elif parsed["pininfo"] != expected:
         listed = " ".join(":".join(entry) for entry in parsed["pininfo"])
         found.append(f"PININFO lists {listed}, the record has {' '.join(':'.join(entry) for entry in expected)}")
+    return found
 
+
+def device_differences(devices, drawn):
     # devices of the record
-    drawn = parsed["devices"]
-    for device in cell["devices"]:
+    found = []
+    for device in devices:
         name = device["name"]
         if name not in drawn:
             found.append(f"{name}: in the record, not in the schematic")
@@ -491,14 +582,15 @@ def differences(cell, parsed):
         if other["model"] != device["model"]:
             found.append(f"{name}: model {other['model']} in the schematic, {device['model']} in the record")
             continue
-        for pin in cellnet.MODELS[device["model"]][0]:
+        for pin in model_pins(device["model"]):
             if other["pins"][pin] != device["pins"][pin]:
                 found.append(
                     f"{name}: pin {pin} on {other['pins'][pin]} in the schematic, {device['pins'][pin]} in the record"
                 )
 
         parameters = other["parameters"]
-        width = parameters["w"] if cellnet.is_mos(device) else fixed_width(device["model"])
+        fixed = model_kind(device["model"]) == "res"
+        width = fixed_width(device["model"]) if fixed else parameters["w"]
         for label, value, recorded in (("W", width, device["w"]), ("L", parameters["l"], device["l"])):
             if not _near(value, recorded):
                 found.append(f"{name}: {label}={number(value)} in the schematic, {number(recorded)} in the record")
@@ -507,11 +599,15 @@ def differences(cell, parsed):
                 found.append(f"{name}: {key}={number(parameters[key])}, the record needs 1")
 
     # devices only in the schematic
-    recorded = {device["name"] for device in cell["devices"]}
+    recorded = {device["name"] for device in devices}
     for name, other in drawn.items():
         if name not in recorded:
             found.append(f"{name}: in the schematic (line {other['line']}), not in the record")
     return found
+
+
+def differences(cell, parsed):
+    return header_differences(cell, parsed) + device_differences(cell["devices"], parsed["devices"])
 
 
 def compare(cell, spice_path, kit=KIT):
