@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, and rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions, and rows 25 to 33 come from the biquad block, whose bias and references change the plan's ``vref`` and ``vcm``.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ A design review of the plan came before any design work, and a second reading of
      - The start-up bench measures ``vcm``, which a divider holds at 0.9 V while the bias is dead.
      - serious
      - The start-up figures are the unit tail current and IB after the ramp, each against its operating-point value, for slow and fast ramps and a supply dip, at every corner and at ss cold.
-     - Own rows ``startup_tail`` and ``startup_ib`` in ``signoff/biquad.toml``, pending until the bias block and its bench exist.
+     - Own rows ``startup_tail``, ``startup_ib`` and ``startup_levels`` of the ``startup`` bench on the biquad schematic at tt, ss and ff, and one run of the bench at ss, -40 C outside CI (closing note).
    * - 11
      - The crossings are closed with the shortest bench only, which cannot see triode tails or mirrors at ss, 1.62 V, -40 C.
      - moderate
@@ -132,3 +132,48 @@ A design review of the plan came before any design work, and a second reading of
      - serious
      - The tool places both cascode bias diodes where their level keeps the most room to the window's edges at ss, ss cold, tt and ff, and limits the degeneration to what leaves that room. The headroom rows now pass at every corner, with 62 mV at ss on the IB source as the least.
      - Rows ``headroom1`` and ``headroom2`` of the ``cfta`` bench at tt, ss and ff on the extracted cells.
+   * - 25
+     - The constant-gm resistor was sized from VGS(diode) - VGS(wide device) with both sources at ``vss``. The wide device's source sits on the resistor, and a direct run of the core gave 2.96 uA at tt against the record's 3.5 uA.
+     - moderate
+     - The sizing step reads the wide device at VSB = I R and its drain one PMOS VSG below the supply, and the resistor went from L 19 um to L 15.98 um.
+     - ``tests/test_biquad_block.py``: the unit tail current of the biquad at tt against the record's unit current, 5 %.
+   * - 26
+     - The core's PMOS cascode gate comes from a long diode fed by an NMOS copy of the core. With the core off the cascodes are off too, and a run of the core alone after a supply ramp at ss, -40 C stayed at 5 nA.
+     - serious
+     - A second start-up injector pulls the cascode gate to ``vss`` while the core is off.
+     - Row ``startup_tail`` at tt, ss and ff on the biquad schematic; one run of the ``startup`` bench at ss, -40 C outside CI (closing note). ``tests/test_biquad_block.py`` shows the row failing without the injectors at tt.
+   * - 27
+     - In each cell the vcn diode was fed from ``pbias``, and ``pbias`` needs vcn on its cascode MNPC. After a 100 us supply ramp at tt both lines stayed off in both cells, with f1 and f2 near the supply, which the bias currents of the block alone did not show.
+     - serious
+     - vcn is fed by a copy of the vcp diode (MPVN on ``vcp``), which depends on ``ibias`` only.
+     - Rows ``startup_ib`` and ``startup_levels`` at tt, ss and ff on the biquad schematic.
+   * - 28
+     - The plan makes ``vref`` a VGS replica. The top of the z1 window follows the supply (the CF1 z copy's PMOS stack) and its bottom the pair's VGS, and a replica with an I R part placed at the window centre at ss, -40 C would sit about 0.18 V above the centre at ss, 85 C (scaled from runs of a replica with a shorter resistor at both corners).
+     - moderate
+     - ``vref`` and ``vcm`` are taps of one res_xhigh_po string (10 and 9 of 16). The sizing step puts the ``vref`` tap at the window centre at ss, -40 C and the ``vcm`` tap at the record's 0.9 V at 1.62 V. At the other corners ``vref`` sits 0.07 to 0.08 V above the window centre that the tool predicts.
+     - The sizing step's report of ``vref`` in its window at tt, ss and ff. The ``thd`` and ``dr`` benches, which measure the swing, are not built.
+   * - 29
+     - With ``vcm`` and ``vref`` taken from the supply, the cells in the biquad run with f at 1.01 V and z near 1.13 V at tt (1.11 V and 1.24 V at ff), while the ``cfta`` bench holds 0.9 V and 1.0 V at every corner, so its headroom rows do not see the levels of the block.
+     - moderate
+     - None yet. The biquad rows judge the whole block at each corner's own levels, and the ``cfta`` bench keeps the record's levels.
+     - Open: the ``cfta`` bench at the biquad's levels.
+   * - 30
+     - A code step from 15 to 16 connects 16 more tail pairs to the unfiltered ``ibias`` lines, and in a run at tt with 5 uA of DC input the low-pass output left its final value by three times that value before it settled within 5.7 periods.
+     - moderate
+     - The ``ibias`` lines stay unfiltered, and the row ``code_step`` holds the settling to 10 periods of f0.
+     - Row ``code_step`` at tt, ss and ff on the biquad schematic.
+   * - 31
+     - With no input the low-pass output of the biquad carries -1.06 uA at tt (band-reject -1.03 uA, all-pass -1.55 uA), because z1 settles 16 mV below ``vref``. The loop holds the follower copies' offsets at f1 and f2 with z1 and z2 away from ``vref``.
+     - moderate
+     - None yet. The offset takes about a fifth of the 5 uA input peak from the class-A range of the low-pass copy.
+     - Open: the ``thd`` bench and the output offset at each corner.
+   * - 32
+     - After a supply dip at ff (1.98 V, -40 C) the biquad stayed in a second state with z1 at 1.95 V, z2 at 1.96 V and f2 at 4 mV, the state of row 14, and with a coarser time step in another one with f1 at the supply. In both, a follower's compensation node sat at tens of kV. The kit's res_xhigh_po body model multiplies its resistance by 1.12 - 0.12 sqrt(1 + (1.3 V / L)^2), with V across the body and L in um, which turns negative above about 7 V per um of length, and the 2.2 um compensation resistor RZ was driven there during the dip.
+     - serious
+     - RZ is res_high_po_0p35 of L 15.12 um, the same 16 kohm, whose body model is linear. The degeneration resistors (L 10.5 um) and the reference string (L 30.5 um) keep res_xhigh_po, whose negative region lies above 70 V.
+     - Row ``startup_levels`` at tt, ss and ff on the biquad schematic. A run of the ``startup`` bench at ff with the new RZ recovered from the dip with z1 within 0.3 mV of its operating point.
+   * - 33
+     - The followers are class A with a fixed IB of 3.5 uA, while the x outputs that feed the f nodes reach the side current of the code (7 uA at code 8, 27 uA at code 31). The loop then has a second DC state with a starved follower: at ss and code 21 an operating point found z2 at 0 V, f2 at 0.14 V, z1 at 1.57 V and 638 uA of supply.
+     - serious
+     - None in the cells yet. The benches that measure the normal state give the operating point the block's own ``vcm`` and ``vref`` levels as starting guesses, and the ``startup`` bench, which starts from no supply and steps the code, looks for the other state. The candidates are an IB that scales with the code, a class-AB follower, or a detector that parks z when a follower starves. Runs of the code step outside CI with a larger IB in both cells: 6 units (5.25 uA) still ended starved at ff and at ss, -40 C. 8 units (7 uA, the plan's range) settled in 5.3 periods at ff and 2.8 at ss, -40 C, at 35 uA more supply at code 8 by the supply prediction, and the low-pass output then ended at 2.3 uA for the 5 uA input at ff, so the offset of row 31 grows with IB.
+     - Rows ``startup_levels`` and ``code_step`` at tt, ss and ff on the biquad schematic (the record's code and the step from 15 to 16 only). In the sign-off run of this change the step ends in the starved state at ff (the low-pass output at 9.0 uA for a 5 uA input after 40 periods), and a run of the bench at ss, -40 C does the same (11.3 uA), so ``code_step`` stays open with that figure. No row holds the other codes.

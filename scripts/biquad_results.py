@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Results table of the biquad rows, one column per corner, from the spec values and the report of a sign-off run."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+VALUES = Path("build/signoff/biquad/spec/values.csv")
+REPORT = Path("build/signoff/biquad/report.json")
+CORNERS = ("tt", "ss", "ff")
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "layout")
+ROWS = {  # name: number format
+    "tuning_low": ".3f",
+    "tuning_high": ".3f",
+    "q_1mhz": ".3f",
+    "supply_current": ".1f",
+    "startup_tail": ".4f",
+    "startup_ib": ".4f",
+    "startup_levels": ".5f",
+    "code_step": ".2f",
+    "ap_ripple": ".3f",
+    "supply_current_2mhz": ".1f",
+}
+STRETCH_FORMAT = ".4g"
+STRETCH_PREFIX = "biquad_"
+BEGIN = "<!-- biquad results begin -->"
+END = "<!-- biquad results end -->"
+
+LIMIT = re.compile(r"\((no limit|at (?:least|most) [^()]*)\) at ")
+STRETCH = re.compile(r"^stretch row (\S+), (measured|met|missed|not measured)( on the schematic)?: (.*)$")
+WORDS = {"pass": "met", "fail": "missed", "error": "error"}
+VERDICTS = ("PASS", "OPEN", "FAIL", "PARTIAL")
+
+
+def fail(text):
+    raise SystemExit(f"biquad_results: {text}")
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path} is missing")
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if table.fieldnames != COLUMNS:
+            fail(f"{path} has the columns {table.fieldnames}, not {COLUMNS}")
+        found = {}
+        for number, line in enumerate(table, 2):
+            name, where = line["row"], line["where"]
+            if not (name in ROWS or name.startswith(STRETCH_PREFIX)):
+                continue
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                fail(f"{path} line {number} gives {name} at {where} no number: {line['value']!r}")
+            if where not in CORNERS:
+                fail(f"{path} line {number} gives {name} at {where!r}, which is not one of {', '.join(CORNERS)}")
+            if line["netlist"] not in NETLISTS:
+                fail(f"{path} line {number} gives {name} from the netlist {line['netlist']!r}, not one of {', '.join(NETLISTS)}")
+            row = found.setdefault(name, {"values": {}, "kinds": set()})
+            if where in row["values"]:
+                fail(f"{path} gives {name} twice at {where}")
+            row["values"][where] = value
+            row["kinds"].add((line["unit"], line["netlist"]))
+
+    for name in ROWS:
+        if name not in found:
+            fail(f"{path} holds no row {name}")
+    for name, row in found.items():
+        missing = [corner for corner in CORNERS if corner not in row["values"]]
+        if missing:
+            fail(f"{path} gives {name} no value at {', '.join(missing)}")
+        if len(row["kinds"]) > 1:
+            fail(f"{path} gives {name} in more than one unit or netlist: {sorted(row['kinds'])}")
+        row["unit"], row["netlist"] = row.pop("kinds").pop()
+    return found
+
+
+def read_report(path):
+    """Verdict, and the limit and status of every row that the spec check judged or noted."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path} is missing")
+    judged = {}
+    try:
+        report = json.loads(path.read_text())
+        verdict = report["verdict"]
+        spec = report["checks"]["spec"]
+        for item in spec["items"]:
+            limit = LIMIT.search(item["text"])
+            judged[item["name"]] = {"limit": limit.group(1) if limit else None, "stretch": False,
+                                    "status": WORDS[item["status"]] + ", pending" * ("pending" in item)}
+        for note in spec["notes"]:
+            match = STRETCH.match(note)
+            if match:
+                name, word, schematic, text = match.groups()
+                limit = LIMIT.search(text)
+                judged[name] = {"limit": limit.group(1) if limit else None, "stretch": True,
+                                "schematic": bool(schematic), "status": f"{word} (stretch)"}
+    except (ValueError, KeyError, TypeError) as error:
+        fail(f"{path} is not a sign-off report with a verdict and a spec check ({error!r})")
+    if verdict not in VERDICTS:
+        fail(f"{path} gives the verdict {verdict!r}, not one of {', '.join(VERDICTS)}")
+    return verdict, judged
+
+
+def judgement(name, row, judged, path):
+    """The report's entry for this row on the netlist that its values came from."""
+    entry = judged.get(name)
+    if entry is None or not entry["stretch"]:
+        key = f"{name}/schematic" if row["netlist"] == "schematic" else name
+        entry = judged.get(key)
+        if entry is None:
+            fail(f"{path} judges no item {key}, though the values of {name} are from the {row['netlist']}")
+    elif entry["schematic"] != (row["netlist"] == "schematic"):
+        fail(f"{path} notes {name} {'on' if entry['schematic'] else 'off'} the schematic, "
+             f"though its values are from the {row['netlist']}")
+    if entry["limit"] is None:
+        fail(f"{path} gives {name} no limit, so it was not measured in that run")
+    return entry
+
+
+def table(rows, verdict, judged, run, report_path):
+    def line(fields):
+        return "|" + "|".join(f" {field} " if field else " " for field in fields) + "|"
+
+    names = list(ROWS) + sorted(name for name in rows if name not in ROWS)
+    lines = [f"<!-- Generated by scripts/biquad_results.py from {run}. Do not edit. -->",
+             line(["Row", *CORNERS, "Unit", "Limit", "Netlist", "Status"]), "|---" * (len(CORNERS) + 5) + "|"]
+    for name in names:
+        row = rows[name]
+        entry = judgement(name, row, judged, report_path)
+        cells = [format(row["values"][corner], ROWS.get(name, STRETCH_FORMAT)) for corner in CORNERS]
+        lines.append(line([f"`{name}`", *cells, row["unit"], entry["limit"], row["netlist"], entry["status"]]))
+    lines += ["", f"The run ended SIGNOFF {verdict}."]
+    return "\n".join(lines) + "\n"
+
+
+def replace(note, text):
+    note = Path(note)
+    if not note.is_file():
+        fail(f"{note} is missing")
+    content = note.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        fail(f"{note} needs the markers {BEGIN} and {END} once each, in that order")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    note.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, metavar="TEXT", help="the run that made the figures (its command and commit)")
+    parser.add_argument("--values", default=VALUES, help=f"spec values of the run (default {VALUES})")
+    parser.add_argument("--report", default=REPORT, help=f"report of the run (default {REPORT})")
+    parser.add_argument("--write", metavar="NOTE", help="replace the text between the result markers of NOTE")
+    arguments = parser.parse_args(argv)
+
+    # The run label goes into an HTML comment, which a newline or "-->" would break open.
+    if "\n" in arguments.run or "-->" in arguments.run or not arguments.run.strip():
+        fail(f"--run {arguments.run!r} must name the run on one line without '-->'")
+
+    rows = read_values(arguments.values)
+    verdict, judged = read_report(arguments.report)
+    text = table(rows, verdict, judged, arguments.run.strip(), arguments.report)
+    if arguments.write:
+        replace(arguments.write, text)
+    else:
+        sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 Ophel-Sizer sizes a current-mode gm-C filter channel on the SKY130 process: a tunable CFTA biquad and a five-way output mux with secondary ESD. It sizes the blocks from equations and its own gm/ID tables, writes their schematics and layouts, and proves them on the extracted layouts at tt, ss and ff.
 
-The biquad's two ZC-CFTA cells (`cfta1`, lossless, and `cfta2`, lossy) are built from the sizing record `specs/biquad.json`, which the sizing tool writes from the biquad's targets (f0, Q, the tuning range, a current budget and the input level) and which sign-off compares with the tool's output. The tool builds its own device tables of the kit's 1.8 V devices (`doc/tables.md`), derives the biquad's output table, f0, Q and BW from a netlist of ideal CFTAs (`doc/equations.md`), sizes the cells and the capacitors from both, and predicts Gm, f0, Q, the input noise, the 1 % level, the supply and the headroom, which it checks against ngspice on the cell netlists (`doc/sizing.md`). Design notes are in `doc/`.
+The biquad block (`biquad`: the two ZC-CFTA cells, C1 and C2 as MIM plates, a constant-gm bias with its start-up, and the `vcm` and `vref` references) and its two cells (`cfta1`, lossless, and `cfta2`, lossy) are built from the sizing record `specs/biquad.json`, which the sizing tool writes from the biquad's targets (f0, Q, the tuning range, a current budget and the input level) and which sign-off compares with the tool's output. The tool builds its own device tables of the kit's 1.8 V devices (`doc/tables.md`), derives the biquad's output table, f0, Q and BW from a netlist of ideal CFTAs (`doc/equations.md`), sizes the cells and the capacitors from both, and predicts Gm, f0, Q, the input noise, the 1 % level, the supply and the headroom, which it checks against ngspice on the cell netlists (`doc/sizing.md`). Design notes are in `doc/`.
 
 ## Set-up on a fresh machine
 
@@ -12,6 +12,8 @@ make test   # pytest, then signoff run signoff/biquad.toml
 ```
 
 `ophel-sizer size --f0 1e6 --q 1 --range 0.5e6 2e6 --idd 200e-6 --input-peak 5e-6` sizes the biquad and writes the record (`--out` for another file than `specs/biquad.json`, `--k` for the low-pass scale), and prints each step. `make record` copies the sizing of the Makefile's targets over the committed record. `ophel-sizer predict specs/biquad.json` (`make predict`) prints the predictions at tt, ss and ff, and `ophel-sizer check-predictions specs/biquad.json` (`make check-predictions`) sets them beside ngspice on the schematic netlists at tt and fails when one lies outside its bound. `make sizing-doc` rewrites the sizing note from a committed tree.
+
+The block is described in `doc/biquad.md`. `python -m ophel_sizer.biquad specs/biquad.json OUT.json` writes its netlist from the record, and `python -m ophel_sizer.blockschem` types it out as a hierarchical xschem schematic over generated symbols of the cells and netlists it for LVS (`make cells` does both into `build/`). Its testbenches (`benches/tune.sp`, `ac.sp`, `supply.sp`, `startup.sp`) find the 1 MHz setting by a search over the IS code at each corner and run under `signoff`. `scripts/biquad_results.py` writes the note's results table from a sign-off report.
 
 `make tables` builds only the device tables into `build/tables/`, for each corner of the locked limits and the ss-cold crossing, all corners at once. `make tables-doc` and `make tables-slice` rewrite the committed tables note and the unit-test slice from them. `ophel-sizer look-up nfet_01v8 tt id_w --gm-id 10 --l 1 --vds 0.5 --vsb 0.2` reads one value.
 
@@ -36,13 +38,13 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 | Folder | Contents |
 |---|---|
-| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, biquad equations, sizing, predictions and their check, cell netlists from the sizing record, schematic generator |
+| `src/ophel_sizer/` | the package: ngspice runner, device tables and look-up, biquad equations, sizing, predictions and their check, cell and block netlists from the sizing record, schematic and symbol generators |
 | `models/` | bench models with ideal elements, never signed off |
 | `specs/` | the sizing record that the tool wrote |
-| `xschem/` | committed copies of the generated schematics; `make` writes them into `build/xschem/`, sign-off compares the two, and `make views` copies them here |
+| `xschem/` | committed copies of the generated schematics and symbols; `make` writes them into `build/xschem/`, sign-off compares the two, and `make views` copies them here |
 | `layout/` | Magic Tcl layout generator and the KLayout guard ring check |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design notes and the design review table |
-| `scripts/` | `time_tables.sh`, a clean `make tables` with one core for each corner |
+| `scripts/` | `time_tables.sh`, a clean `make tables` with one core for each corner, and the results-table generators of the design notes |
 | `tests/` | pytest; `tests/cases/` holds our own inputs (a slice of the tt table, the hand first cut and a record sized for Q = 2 and k = 2 among them), `tests/faults/` the planted faults |

@@ -1,0 +1,122 @@
+# Biquad
+
+The biquad block holds the two ZC-CFTA cells, the integrating capacitors C1 and C2, the constant-gm bias with its start-up circuit, and the resistor string that gives `vcm` and `vref`. `ophel_sizer.biquad` builds the whole block from the sizing record `specs/biquad.json`, and `ophel_sizer.blockschem` writes its xschem symbol and its schematic, which places the two cells through their symbols. The block has no layout yet.
+
+## Topology
+
+The cells are wired as the architecture's filter topology derives it, and the block names each loop net.
+
+- `cfta2` (`xcf2`) is the lossy integrator on the input. Its f terminal is the port `in`, and C2 loads its z node `z2`.
+- `cfta1` (`xcf1`) is the lossless integrator. Its f terminal `f1` takes the x+ output `xp` of `cfta2`, and C1 loads its z node `z1`.
+- The x- outputs that close the loop (`xn` of both cells) return to `in`, so the f terminal of `cfta2` sums the input current and both feedback currents.
+- Both cells share `vcm`, `vref` and `is_code[4:0]`. Each takes a bias current of its own (`ibias1`, `ibias2`).
+
+The five responses are copies of the cells' outputs, and BR and AP are summed by wiring the copies to one port.
+
+- `lp` is `xp_lp` of `cfta1`.
+- `bp` is `xp_bp` of `cfta2`.
+- `hp` is `zc_hp` of `cfta2`.
+- `br` is `xp_br` of `cfta1` and `zc_br` of `cfta2` (LP plus HP).
+- `ap` is `xp_ap` of `cfta1`, `zc_ap` of `cfta2` and `xn_ap` of `cfta2` (LP plus HP less BP).
+
+An output suffix that names no biquad port is refused when the block is built, and so is a port that no cell drives.
+
+C1 and C2 are arrays of square cap_mim_m3_1 plates in parallel (`C1_*` and `C2_*`), with the count and side of each array taken from the record (`capacitors.c1_plates`, `capacitors.c2_plates`). The top plate of every plate is on the z node and the bottom plate on `vss`, so the bottom plate's larger parasitic does not load z.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | supply and ground of the cells, the bias and the references |
+| `in` | input | current input, the f terminal of `cfta2`, held at `vcm` by its follower |
+| `lp`, `bp`, `hp`, `br`, `ap` | output | response currents, to be held at `vcm` by the load |
+| `is_code[4:0]` | input | IS code of both cells, static CMOS levels, code 0 powers the transconductors down |
+
+## Bias and start-up
+
+A constant-gm core sets one current, and cascoded PMOS copies of it give each cell its `ibias`. The cells derive their bias levels from it, as the ZC-CFTA cells note describes. The core works in bias units of the record (`bias.unit_n` and `bias.unit_p`), and the record's `bias.ibias_ua` (3.5 uA, a design value) is four of them.
+
+- **Core.** `MR1_*` is the NMOS diode on `n1`, one device per unit. `MR2_*` is the wide device, the record's `bias.reference.ratio` (4) times as many units, with its gate on `n1` and its source on `nr`. `RREF` (res_high_po_0p35, length from the record) runs from `nr` to `vss`. `MR2_*` feeds the cascoded PMOS diode `MQ2_*`/`MQ2C_*` on `pg`, and the copy `MQ1_*`/`MQ1C_*` feeds `MR1_*`. The loop settles where I R equals VGS of the diode less VGS of the wide device, so the unit gm tracks 1/R.
+- **Cascode gate.** `vcpb` comes from `MQB`, a long PMOS diode (`bias.cascode_bias_p`), fed by `MRB`, one NMOS unit on `n1`.
+- **Start-up.** `MSP0` to `MSP3` are long PMOS devices in series with their gates on `vss`, a weak pull-up from `vdd` to `su`. `MSS` (`bias.startup.sense`) pulls `su` to `vss` once `n1` rises. While `su` is high, `MSI` connects `pg` to `n1`, and `MSC` pulls `vcpb` to `vss` (both `bias.startup.inject`).
+- **Outputs.** `MO1_*`/`MO1C_*` and `MO2_*`/`MO2C_*` are cascoded copies of `MQ2_*`/`MQ2C_*` at one device per unit, which drive `ibias1` and `ibias2` into the cells.
+
+The resistor comes from the sizing step of the bias reference. The wide device's source sits on the resistor, so its VGS is read at VSB = I R. A first resistor sized without this body effect left the core well short of the record's current at tt.
+
+The core has a stable state with no current, and each injector removes one way of staying in it.
+
+- `MSI` pulls `pg` down and lifts `n1`, which turns on both sides of the core at once.
+- `MSC` is needed because `vcpb` depends on the core. With the core off, `MRB` carries nothing, `MQB` holds `vcpb` near `vdd` and the PMOS cascodes are off, so `MSI` alone cannot pass current into `n1`. A probe of the core alone showed this second state at ss and -40 C before `MSC` was added.
+
+`MSS` is far stronger than the pull-up chain. With the core running it holds `su` near `vss`, and the injectors stay off.
+
+The cells had a start-up fault as well. The cell's `vcn` diode was fed from `pbias`, while `pbias` needs `vcn` on its cascode, and after a slow supply ramp at tt both lines stayed off. `vcn` is now fed by a copy of the `vcp` diode (`MPVN`), so it no longer waits for `pbias`.
+
+The follower's compensation resistor `RZ` is res_high_po_0p35. With the short res_xhigh_po_0p35 that it replaced, a supply dip at ff left the block in a second state with z1 near the supply and f2 near ground. The kit's body model of res_xhigh_po turns its resistance negative when the voltage across it exceeds about 7 V per um of length, and ngspice reached that region on the compensation node during the dip. res_high_po has a linear body model.
+
+## References
+
+`vcm` and `vref` are taps of one string of equal res_xhigh_po_0p35 segments (`RDV0` to `RDV15`) from `vdd` to `vss`. The record's `bias.divider` gives 16 segments with `vcm` on tap 9 and `vref` on tap 10, counted from `vss` (design values), so the two levels are 0.5625 and 0.625 of the supply. The sizing step places both taps.
+
+- `vcm` is the tap nearest the record's level (`levels.vcm`) at the lowest supply of the corners, where the follower's headroom binds.
+- `vref` is the tap nearest the centre of the z1 window at ss and -40 C, where the pair's tails bind.
+
+A ratio of matched segments holds over process, temperature and the resistor corner, and it needs no bias, so the levels follow the supply and reach their values as the supply ramps. This is also why start-up is judged on the bias currents and not on `vcm`. As the supply rises above its lowest value, both levels rise with it and the PMOS side of each cell keeps its share of the headroom. The divider step prints `vref` beside the z1 window at every corner of the predictions.
+
+Each tap carries the record's five nfet_01v8 MOS capacitors (`bias.decoupling.cap`, `MCCM*` on `vcm` and `MCRF*` on `vref`) with source, drain and body on `vss`. The taps load only gates, the follower amplifiers on `vcm` and the pairs on `vref`. Nothing on them switches except the z parking gates at code 0, and the capacitors hold the taps against the charge that these gates and the gate coupling inject.
+
+## Benches
+
+All four benches include `benches/biquad_dut.spice`, which places the block from its netlist and the two cell netlists, feeds an AC current into `in` and holds every output at `vcm` through a voltage source that reads its current. The IS code is set on one source, `vcode`, and decoded into the five bit lines, so a control block changes the code with one `alter`. Sign-off supplies the supply, the models and the netlists at each corner. `benches/biquad_f0.spice` finds f0 at one code as the geometric mean of the band-pass -3 dB points, and it stops the run with an error when a point lies outside the sweep. `benches/biquad_search.spice` finds the code whose f0 lies nearest a target in log, from the ends of the code range and then by bisection, and it stops the run with an error when no code reaches the target.
+
+| Bench | Prints | Rows |
+|---|---|---|
+| `tune` | `f0_low_mhz` and `f0_high_mhz`, f0 at the lowest and highest code | `tuning_low`, `tuning_high` |
+| `ac` | `code_1mhz`, `f0_mhz` and `q` (f0 over the band-pass bandwidth) at the 1 MHz setting, `q_lp` from the low-pass peaking, each response at five multiples of f0, and `ap_ripple_db` up to 2 f0 | `q_1mhz`, `ap_ripple`, `biquad_code_1mhz`, `biquad_f0_1mhz`, `biquad_q_lp` |
+| `supply` | `code_1mhz` and `idd_ua` at the 1 MHz setting, `code_2mhz` and `idd_2mhz_ua` at the lowest code that reaches 2 MHz | `supply_current`, `supply_current_2mhz`, `biquad_code_2mhz` |
+| `startup` | `tail_ratio` and `ib_ratio`, the worst unit tail and follower IB after the supply events against the operating point, `level_shift_v`, the largest move of z1 and z2 from `vref` and of f1 and f2 from `vcm`, and `code_step_periods` | `startup_tail`, `startup_ib`, `startup_levels`, `code_step` |
+
+The `startup` bench reads the bias through replicas. A unit tail and a follower IB unit of each cell take their gates from the cells' own lines and sit at the tail drain and f-node levels. The supply events are a slow ramp followed by a short dip to 0 V, and then a fast ramp from 0 V. `benches/startup_read.spice` reads the replicas and the z and f levels where the supply has been flat for a while, and keeps the worst. The code step goes from 15 to 16 with a DC input of the input peak, and `code_step_periods` counts the periods of f0 at code 16 until the low-pass output stays within 1 % of its final value.
+
+Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` when no code reaches 2 MHz), and the row that needs it is then reported as not measured.
+
+`tests/test_biquad_block.py` runs `ac` and `startup` on the schematic netlists at tt. It compares the five responses with the equations at the chosen code, Q with the prediction, and the replica tail current with the record's unit current, and it checks that a biquad built without `MSI` and `MSC` fails the start-up bound.
+
+## Results
+
+The table below is written by `scripts/biquad_results.py` from the spec values and the report of one sign-off run, for example
+
+    build/venv/bin/python scripts/biquad_results.py --run "signoff run signoff/biquad.toml at COMMIT" --write doc/biquad.md
+
+The limit and the status of each row are those that the run judged. A row whose figures come from the schematic is held by its `/schematic` item, and a stretch row gates nothing. The corners are those of the locked limits.
+
+<!-- biquad results begin -->
+<!-- Generated by scripts/biquad_results.py from signoff run signoff/biquad.toml at commit 20d7167. Do not edit. -->
+| Row | tt | ss | ff | Unit | Limit | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| `tuning_low` | 0.122 | 0.091 | 0.170 | MHz | at most 0.5 | schematic | met |
+| `tuning_high` | 3.694 | 2.660 | 5.377 | MHz | at least 2 | schematic | met |
+| `q_1mhz` | 1.023 | 1.029 | 1.019 | | at least 0.8, at most 1.2 | schematic | met |
+| `supply_current` | 182.1 | 207.6 | 154.4 | uA | at most 200 | schematic | missed, pending |
+| `startup_tail` | 1.0000 | 1.0000 | 0.9995 | | at least 0.95, at most 1.05 | schematic | met |
+| `startup_ib` | 1.0000 | 1.0000 | 1.0002 | | at least 0.95, at most 1.05 | schematic | met |
+| `startup_levels` | 0.00025 | 0.00005 | 0.00009 | V | at most 0.05 | schematic | met |
+| `code_step` | 4.90 | 2.72 | 39.99 | | at most 10 | schematic | missed, pending |
+| `ap_ripple` | 0.883 | 0.920 | 0.853 | dB | at most 1 | schematic | met (stretch) |
+| `supply_current_2mhz` | 288.3 | 368.9 | 231.9 | uA | at most 200 | schematic | missed (stretch) |
+| `biquad_code_1mhz` | 8 | 10 | 6 | | no limit | schematic | measured (stretch) |
+| `biquad_code_2mhz` | 15 | 21 | 11 | | no limit | schematic | measured (stretch) |
+| `biquad_f0_1mhz` | 1.039 | 0.9694 | 1.089 | MHz | no limit | schematic | measured (stretch) |
+| `biquad_q_lp` | 1.037 | 1.042 | 1.031 | | no limit | schematic | measured (stretch) |
+
+The run ended SIGNOFF OPEN.
+<!-- biquad results end -->
+
+## Open points
+
+- The layout of the block is not drawn. Every biquad row is judged on the schematic netlists through its `/schematic` item, while the row itself stays pending, and `core_area` is not measured. No wiring capacitance loads z1, z2 or the taps yet.
+- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet.
+- The code step from 15 to 16 leaves the block in a second DC state at ff (Results), with a follower starved of current, because the followers are class A with a fixed IB while the x outputs reach the side current of the code (Design review, row 33).
+- The core current moves with temperature. Gm follows 1/R, but the unit current that sets the tails, IB and the supply follows the devices, and the cell margins of the ZC-CFTA cells note were found with an ideal `ibias`. The supply prediction also takes the core at the record's current at every corner. No row holds the core current itself, and the test at tt holds it to the record only there.
+- With no input, the low-pass, band-reject and all-pass outputs carry about -1 uA in an operating-point run at tt (Design review, row 31), because the loop holds the follower copies' offsets with z1 and z2 a few mV away from `vref`. The offset is not yet measured at the other corners, and it takes part of the class-A range of the output copies.
+- The `ibias1` and `ibias2` lines carry no RC filter, so the core's noise reaches the tails unfiltered. The code switches tail gates onto these lines, and a filter would lengthen the dip in IS after every code step that the `code_step` row bounds.
