@@ -9,6 +9,7 @@
 
 * vcm level of the sizing record (ophel_sizer.cells --levels)
 .include build/spice/cfta_levels.spice
+.csparam record_code={is_code0 + 2 * is_code1 + 4 * is_code2 + 8 * is_code3 + 16 * is_code4}
 
 * SUPPLY
 * The supply and the code carry a flat PWL, which a transient may replace with alter.

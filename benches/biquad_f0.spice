@@ -1,8 +1,12 @@
 * F0 AT IS CODE $is_code
 * f0 is the geometric mean of the band-pass -3 dB points, which is exact for a second-order
 * band-pass, and the points are interpolated between grid frequencies.
+* The sweep runs from 10 kHz to 100 MHz unless the deck names a narrower one.
+if $?f0_sweep = 0
+  set f0_sweep = ( 1e4 1e8 )
+end
 alter vcode dc = $is_code
-ac dec 100 1e3 1e9
+ac dec 100 $f0_sweep[1] $f0_sweep[2]
 let bp_mag = mag(i(vbp))
 meas ac bp_peak max bp_mag
 let bp_edge = bp_peak / sqrt(2)

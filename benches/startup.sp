@@ -1,7 +1,6 @@
 * startup: the bias after slow and fast supply ramps and a dip, and the settling after a code step
 .include benches/biquad_dut.spice
 .csparam vdd_level={vdd_level}
-.csparam record_code={is_code0 + 2 * is_code1 + 4 * is_code2 + 8 * is_code3 + 16 * is_code4}
 
 * BIAS REPLICAS
 * A unit tail and a follower IB unit of each cell, their gates copied from the cells' own lines.

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "biquad_standin.spice"
 LEVELS = ROOT / "build" / "spice" / "cfta_levels.spice"
-SHARED = ["biquad_dut.spice", "biquad_f0.spice", "biquad_search.spice"]
+SHARED = ["biquad_dut.spice", "biquad_f0.spice", "biquad_search.spice", "biquad_probe.spice", "biquad_reach.spice"]
 CELL_INCLUDES = ["build/spice/kit.spice", "build/xschem/cfta1.spice", "build/xschem/cfta2.spice",
                  "build/xschem/biquad.spice"]
 CODES = range(1, 32)
@@ -194,6 +194,11 @@ SEARCH_CASES = {
 }
 
 
+# The search starts at the record's code and its neighbour, steps away in steps that double,
+# and bisects the last step: from any start it simulates at most 2 + 5 + 4 codes.
+SEARCH_MOST = 11
+
+
 @pytest.mark.parametrize("case", SEARCH_CASES)
 def test_search_picks_the_code_nearest_in_log(tmp_path, ideal, case):
     changes = SEARCH_CASES[case]
@@ -206,7 +211,14 @@ def test_search_picks_the_code_nearest_in_log(tmp_path, ideal, case):
     result = run(tmp_path, "ac", AC_FIGURES, **changes)
     assert result.values["code_1mhz"] == expected
     assert result.values["f0_mhz"] * 1e6 == pytest.approx(ideal_f0(ideal, parameters, expected), rel=1e-3)
-    assert len(simulated_codes(result.log)) <= 8
+    assert len(simulated_codes(result.log)) <= SEARCH_MOST + 1   # the ac bench runs its code once more
+
+
+def test_search_from_a_start_next_to_the_answer_takes_two_codes(tmp_path, ideal):
+    # The stand-in's own f0 crosses 1 MHz between codes 8 and 9, and the record's code is 8.
+    assert nearest_code(ideal, defaults()) == 8
+    result = run(tmp_path, "ac", AC_FIGURES)
+    assert simulated_codes(result.log) == [8, 9, 8]
 
 
 @pytest.mark.parametrize("changes", [crossing(0.99e6, 0.02e6, first=31), crossing(1.01e6, 0.1e6, first=1),
@@ -220,7 +232,9 @@ def test_no_code_at_1mhz_fails(tmp_path, ideal, changes, bench):
         run(tmp_path, bench, **changes)
     log = (tmp_path / f"{bench}.log").read_text()
     assert re.search(r"(?m)^Error: no IS code reaches 1 MHz", log), "signoff voids a run on a line that starts with Error"
-    assert simulated_codes(log) == [1, 31]
+    codes = simulated_codes(log)
+    assert codes[-1] in (1, 31) and f"at code {codes[-1]}, the end of the range" in log
+    assert len(codes) <= SEARCH_MOST
 
 
 # Q
