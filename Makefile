@@ -37,7 +37,8 @@ all: cells tables sizing
 
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
        $(CELLS:%=build/xschem/%.sch) build/xschem/biquad.sch build/xschem/biquad.spice build/xschem/biquad.sym \
-       build/spice/kit.spice build/spice/cfta_levels.spice build/spice/cfta_replicas.spice
+       build/spice/kit.spice build/spice/cfta_levels.spice build/spice/cfta_replicas.spice \
+       build/spice/biquad_resnoise.spice build/spice/biquad_nodeset.spice
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -96,6 +97,18 @@ build/spice/cfta_levels.spice: $(RECORD) src/ophel_sizer/cells.py src/ophel_size
 build/spice/cfta_replicas.spice: $(CELLS:%=build/netlist/%.json) benches/cfta.sp $(RECORD) src/ophel_sizer/benchgen.py \
                                  src/ophel_sizer/cells.py src/ophel_sizer/cellnet.py $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.benchgen $(RECORD) benches/cfta.sp $@ $(CELLS:%=build/netlist/%.json)
+
+# Body noise of every res_xhigh_po of the biquad, for the noise and dr benches.
+build/spice/biquad_resnoise.spice: build/xschem/biquad.spice $(CELLS:%=build/xschem/%.spice) benches/biquad_dut.spice \
+                                   src/ophel_sizer/resnoise.py $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.resnoise benches/biquad_dut.spice build/xschem/biquad.spice \
+	    $(CELLS:%=build/xschem/%.spice) --out $@
+
+# Operating point of the block at tt, the mc bench's starting guess.
+build/spice/biquad_nodeset.spice: build/xschem/biquad.spice $(CELLS:%=build/xschem/%.spice) benches/biquad_dut.spice \
+                                  build/spice/kit.spice build/spice/cfta_levels.spice src/ophel_sizer/nodeset.py \
+                                  $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.nodeset --out $@
 
 # LAYOUT
 # Magic without its rc file reports an unknown command, so the file is checked first.

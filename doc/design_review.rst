@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions, and rows 25 to 33 come from the biquad block, whose bias and references change the plan's ``vref`` and ``vcm``.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions, rows 25 to 33 come from the biquad block, whose bias and references change the plan's ``vref`` and ``vcm``, and rows 34 to 41 come from its THD, noise, dynamic-range and Monte Carlo benches.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ A design review of the plan came before any design work, and a second reading of
      - The plan makes ``vref`` a VGS replica. The top of the z1 window follows the supply (the CF1 z copy's PMOS stack) and its bottom the pair's VGS, and a replica with an I R part placed at the window centre at ss, -40 C would sit about 0.18 V above the centre at ss, 85 C (scaled from runs of a replica with a shorter resistor at both corners).
      - moderate
      - ``vref`` and ``vcm`` are taps of one res_xhigh_po string (10 and 9 of 16). The sizing step puts the ``vref`` tap at the window centre at ss, -40 C and the ``vcm`` tap at the record's 0.9 V at 1.62 V. At the other corners ``vref`` sits 0.07 to 0.08 V above the window centre that the tool predicts.
-     - The sizing step's report of ``vref`` in its window at tt, ss and ff. The ``thd`` and ``dr`` benches, which measure the swing, are not built.
+     - The sizing step's report of ``vref`` in its window at tt, ss and ff. The ``thd`` and ``dr`` benches judge the swing that ``vref`` leaves at tt, ss and ff on the biquad schematic, but no run has moved the tap to see its effect.
    * - 29
      - With ``vcm`` and ``vref`` taken from the supply, the cells in the biquad run with f at 1.01 V and z near 1.13 V at tt (1.11 V and 1.24 V at ff), while the ``cfta`` bench holds 0.9 V and 1.0 V at every corner, so its headroom rows do not see the levels of the block.
      - moderate
@@ -166,7 +166,7 @@ A design review of the plan came before any design work, and a second reading of
      - With no input the low-pass output of the biquad carries -1.06 uA at tt (band-reject -1.03 uA, all-pass -1.55 uA), because z1 settles 16 mV below ``vref``. The loop holds the follower copies' offsets at f1 and f2 with z1 and z2 away from ``vref``.
      - moderate
      - None yet. The offset takes about a fifth of the 5 uA input peak from the class-A range of the low-pass copy.
-     - Open: the ``thd`` bench and the output offset at each corner.
+     - Rows ``lp_thd`` and ``dynamic_range`` include the offset's effect on the swing at tt, ss and ff. The offset itself is not measured at ss and ff.
    * - 32
      - After a supply dip at ff (1.98 V, -40 C) the biquad stayed in a second state with z1 at 1.95 V, z2 at 1.96 V and f2 at 4 mV, the state of row 14, and with a coarser time step in another one with f1 at the supply. In both, a follower's compensation node sat at tens of kV. The kit's res_xhigh_po body model multiplies its resistance by 1.12 - 0.12 sqrt(1 + (1.3 V / L)^2), with V across the body and L in um, which turns negative above about 7 V per um of length, and the 2.2 um compensation resistor RZ was driven there during the dip.
      - serious
@@ -177,3 +177,43 @@ A design review of the plan came before any design work, and a second reading of
      - serious
      - None in the cells yet. The benches that measure the normal state give the operating point the block's own ``vcm`` and ``vref`` levels as starting guesses, and the ``startup`` bench, which starts from no supply and steps the code, looks for the other state. The candidates are an IB that scales with the code, a class-AB follower, or a detector that parks z when a follower starves. Runs of the code step outside CI with a larger IB in both cells: 6 units (5.25 uA) still ended starved at ff and at ss, -40 C. 8 units (7 uA, the plan's range) settled in 5.3 periods at ff and 2.8 at ss, -40 C, at 35 uA more supply at code 8 by the supply prediction, and the low-pass output then ended at 2.3 uA for the 5 uA input at ff, so the offset of row 31 grows with IB.
      - Rows ``startup_levels`` and ``code_step`` at tt, ss and ff on the biquad schematic (the record's code and the step from 15 to 16 only). In the sign-off run of this change the step ends in the starved state at ff (the low-pass output at 9.0 uA for a 5 uA input after 40 periods), and a run of the bench at ss, -40 C does the same (11.3 uA), so ``code_step`` stays open with that figure. No row holds the other codes.
+   * - 34
+     - ngspice integrates the input-referred noise with the gain of each interval's upper end. Where the low-pass rolls off, its total at 50 points a decade reads 3 % above the exact integral.
+     - minor
+     - The ``noise`` and ``dr`` benches sweep 200 points a decade, and their post script integrates the input density itself, taking each interval as a power law. It fails when its figure and ngspice's total differ by more than 2 %.
+     - The post script of every ``noise`` and ``dr`` run. ``tests/test_spectrum.py`` holds the integral to ngspice's total and to 4kTR through a single pole on an RC run.
+   * - 35
+     - The kit's res_xhigh_po model gives its body no noise, and the block holds 78 of them (62 degeneration resistors and 16 segments of the reference string).
+     - moderate
+     - ``ophel_sizer.resnoise`` adds a 4kT/R current across every one of them, with R read from a replica of the same length at the corner's model and temperature. In the sign-off run of Results they give 1.1 % (degeneration) and 0.9 % (references) of the output noise at tt.
+     - ``tests/test_spectrum.py`` compares the added noise of one resistor with 4kT/R from its own operating point within 2 %.
+   * - 36
+     - The dynamic range is 50.2 dB at tt, 51.6 dB at ss and 48.2 dB at ff against 55 dB. The 1 % level grows with the code of the 1 MHz setting (1.18 to 1.21 uA peak for each code at the three corners), because the z1 swing that an input current needs falls as 1/Gm. The output noise comes mostly from the NMOS mirrors of the copies (44 %) and the followers (24 %) at tt.
+     - serious
+     - None in this change. The levers (the low-pass scale k, cheaper copies, quieter bias lines) belong to the allocation of sizing part 4.
+     - Row ``dynamic_range`` on the biquad schematic at tt, ss and ff, pending with its figures.
+   * - 37
+     - At the lowest code that reaches 0.5 MHz, Gm is about half that of the 1 MHz setting, so the 5 uA input needs about twice the z1 swing. THD is -37.5 dB at tt (code 4) and -20.2 dB at ff (code 3), and -48.2 dB only at ss (code 6).
+     - moderate
+     - None in this change. It falls to the same levers as row 36.
+     - Stretch row ``lp_thd_low`` at tt, ss and ff on the biquad schematic.
+   * - 38
+     - Over 40 mismatch samples at tt, f0 spreads by 6.5 % (sigma over mean) against 5 %, and Q runs from 0.909 to 1.202, one sample above 1.2. The bench runs at the record's code, which is the code that the search finds at tt (Results). A record whose code differs would put the samples at another setting.
+     - serious
+     - None in this change. The bias core and the mirrors that copy its current to ``ibias1`` and ``ibias2`` are not sized for matching yet. Which devices dominate the spread has not been measured.
+     - Stretch rows ``f0_sigma`` and ``q_mismatch`` from the ``mc`` bench.
+   * - 39
+     - In one of 40 mismatch samples, the operating point needed gmin stepping. A trial point drove one segment of the reference string so far that the kit's res_xhigh_po model overflowed (``out of range for ^``), and ngspice's error voided the sample.
+     - moderate
+     - ``make`` writes the node voltages of the operating point at tt and the record's code as ``.nodeset`` lines (``build/spice/biquad_nodeset.spice``), and the ``mc`` bench starts from them. Every sample then converges without gmin stepping. ngspice ignores a guess for a node that a netlist lacks, so on an extracted netlist the guesses will be lost until they are written from it.
+     - ``tests/test_nodeset.py`` holds that the guesses change neither f0 nor Q and remove the gmin stepping. Rows ``f0_sigma`` and ``q_mismatch`` measure all 40 samples.
+   * - 40
+     - The 1 MHz search bisected the whole code range in every bench at every corner, which took seven AC runs. Each run starts with an operating point of about 2,000 Newton iterations that takes about 6 s, and the new benches would have taken CI past its time.
+     - minor
+     - The search starts at the record's code and its neighbour on the side of the target, and then steps away in doubling steps and bisects. It takes two to four AC runs at the three corners, and at most eleven from a poor start.
+     - The search tests of ``tests/test_biquad_benches.py``, with f0 rising and falling, the crossing near and far from the start, and no code in reach.
+   * - 41
+     - The ``thd`` and ``dr`` benches run a short form in CI, with a coarser time step, fewer periods and coarser amplitude steps, which could read a different figure from the datasheet's long form.
+     - minor
+     - The short form records two periods at T/128 and steps the amplitude by 3 dB. The long form records eight periods at T/256 and steps by 1.5 dB. At tt the two agree within 0.2 dB (Distortion, noise and dynamic range in the biquad note).
+     - The runs of both forms named in the biquad note.

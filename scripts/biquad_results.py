@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results table of the biquad rows, one column per corner, from the spec values and the report of a sign-off run."""
+"""Results tables of the biquad rows, one column per corner, and of its sampled rows, from the spec values and the report of a sign-off run."""
 
 import argparse
 import csv
@@ -7,6 +7,7 @@ import json
 import math
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 VALUES = Path("build/signoff/biquad/spec/values.csv")
@@ -23,14 +24,23 @@ ROWS = {  # name: number format
     "startup_ib": ".4f",
     "startup_levels": ".5f",
     "code_step": ".2f",
+    "lp_thd": ".1f",
+    "dynamic_range": ".1f",
     "ap_ripple": ".3f",
     "supply_current_2mhz": ".1f",
+    "lp_thd_low": ".1f",
+}
+SAMPLED = {  # name: number format
+    "f0_sigma": ".4f",
+    "q_mismatch": ".3f",
 }
 STRETCH_FORMAT = ".4g"
 STRETCH_PREFIX = "biquad_"
 BEGIN = "<!-- biquad results begin -->"
 END = "<!-- biquad results end -->"
 
+SAMPLE = re.compile(r"^(\S+) sample ([1-9][0-9]*)$")
+STATISTIC = re.compile(r"^(\S+), (.+) of ([1-9][0-9]*) samples$")
 LIMIT = re.compile(r"\((no limit|at (?:least|most) [^()]*)\) at ")
 STRETCH = re.compile(r"^stretch row (\S+), (measured|met|missed|not measured)( on the schematic)?: (.*)$")
 WORDS = {"pass": "met", "fail": "missed", "error": "error"}
@@ -49,10 +59,10 @@ def read_values(path):
         table = csv.DictReader(stream)
         if table.fieldnames != COLUMNS:
             fail(f"{path} has the columns {table.fieldnames}, not {COLUMNS}")
-        found = {}
+        found, sampled = {}, {}
         for number, line in enumerate(table, 2):
             name, where = line["row"], line["where"]
-            if not (name in ROWS or name.startswith(STRETCH_PREFIX)):
+            if not (name in ROWS or name in SAMPLED or name.startswith(STRETCH_PREFIX)):
                 continue
             try:
                 value = float(line["value"])
@@ -60,10 +70,15 @@ def read_values(path):
                 value = math.nan
             if not math.isfinite(value):
                 fail(f"{path} line {number} gives {name} at {where} no number: {line['value']!r}")
-            if where not in CORNERS:
-                fail(f"{path} line {number} gives {name} at {where!r}, which is not one of {', '.join(CORNERS)}")
             if line["netlist"] not in NETLISTS:
                 fail(f"{path} line {number} gives {name} from the netlist {line['netlist']!r}, not one of {', '.join(NETLISTS)}")
+            if name in SAMPLED:
+                sample = read_sample(path, number, name, where)
+                sample.update(value=value, unit=line["unit"], netlist=line["netlist"])
+                sampled.setdefault(name, []).append(sample)
+                continue
+            if where not in CORNERS:
+                fail(f"{path} line {number} gives {name} at {where!r}, which is not one of {', '.join(CORNERS)}")
             row = found.setdefault(name, {"values": {}, "kinds": set()})
             if where in row["values"]:
                 fail(f"{path} gives {name} twice at {where}")
@@ -80,7 +95,60 @@ def read_values(path):
         if len(row["kinds"]) > 1:
             fail(f"{path} gives {name} in more than one unit or netlist: {sorted(row['kinds'])}")
         row["unit"], row["netlist"] = row.pop("kinds").pop()
+
+    if sampled:
+        for name in SAMPLED:
+            if name not in sampled:
+                fail(f"{path} holds the sampled rows {', '.join(sorted(sampled))} but no row {name}")
+        for name, samples in sampled.items():
+            found[name] = sampled_row(path, name, samples)
     return found
+
+
+def read_sample(path, number, name, where):
+    """Corner and sample number, or corner, statistic and sample count, of one line of a sampled row."""
+    sample = SAMPLE.match(where)
+    statistic = STATISTIC.match(where)
+    if sample:
+        corner, entry = sample.group(1), {"sample": int(sample.group(2)), "statistic": None}
+    elif statistic:
+        corner, entry = statistic.group(1), {"statistic": statistic.group(2), "samples": int(statistic.group(3))}
+    else:
+        fail(f"{path} line {number} gives {name} at {where!r}, "
+             "which is neither 'CORNER sample K' nor 'CORNER, STATISTIC of N samples'")
+    if corner not in CORNERS:
+        fail(f"{path} line {number} gives {name} at {where!r}, whose corner is not one of {', '.join(CORNERS)}")
+    entry["corner"] = corner
+    return entry
+
+
+def sampled_row(path, name, samples):
+    corners = sorted({sample["corner"] for sample in samples}, key=CORNERS.index)
+    if len(corners) > 1:
+        fail(f"{path} gives {name} at more than one corner: {', '.join(corners)}")
+    kinds = {(sample["unit"], sample["netlist"]) for sample in samples}
+    if len(kinds) > 1:
+        fail(f"{path} gives {name} in more than one unit or netlist: {sorted(kinds)}")
+    row = {"corner": corners[0], "values": [sample["value"] for sample in samples]}
+    row["unit"], row["netlist"] = kinds.pop()
+
+    # one statistic over the samples
+    if any(sample["statistic"] for sample in samples):
+        if len(samples) > 1:
+            fail(f"{path} gives {name} {len(samples)} lines, though a statistic over the samples takes exactly one")
+        row.update(statistic=samples[0]["statistic"], samples=samples[0]["samples"])
+        return row
+
+    # every sample, numbered from 1
+    numbers = Counter(sample["sample"] for sample in samples)
+    repeated = sorted(number for number, count in numbers.items() if count > 1)
+    if repeated:
+        fail(f"{path} gives {name} sample {repeated[0]} more than once")
+    missing = [number for number in range(1, max(numbers) + 1) if number not in numbers]
+    if missing:
+        fail(f"{path} gives {name} no sample {', '.join(map(str, missing))} among samples 1 to {max(numbers)}")
+    row.update(statistic=None, samples=len(samples))
+    return row
 
 
 def read_report(path):
@@ -131,7 +199,7 @@ def table(rows, verdict, judged, run, report_path):
     def line(fields):
         return "|" + "|".join(f" {field} " if field else " " for field in fields) + "|"
 
-    names = list(ROWS) + sorted(name for name in rows if name not in ROWS)
+    names = list(ROWS) + sorted(name for name in rows if name not in ROWS and name not in SAMPLED)
     lines = [f"<!-- Generated by scripts/biquad_results.py from {run}. Do not edit. -->",
              line(["Row", *CORNERS, "Unit", "Limit", "Netlist", "Status"]), "|---" * (len(CORNERS) + 5) + "|"]
     for name in names:
@@ -139,6 +207,18 @@ def table(rows, verdict, judged, run, report_path):
         entry = judgement(name, row, judged, report_path)
         cells = [format(row["values"][corner], ROWS.get(name, STRETCH_FORMAT)) for corner in CORNERS]
         lines.append(line([f"`{name}`", *cells, row["unit"], entry["limit"], row["netlist"], entry["status"]]))
+
+    sampled = [name for name in SAMPLED if name in rows]
+    if sampled:
+        lines += ["", line(["Row", "Corner", "Samples", "Statistic", "Figure", "Unit", "Limit", "Netlist", "Status"]),
+                  "|---" * 9 + "|"]
+    for name in sampled:
+        row = rows[name]
+        entry = judgement(name, row, judged, report_path)
+        least, greatest = (format(value, SAMPLED[name]) for value in (min(row["values"]), max(row["values"])))
+        figure = f"{least} to {greatest}" if row["statistic"] is None else least
+        lines.append(line([f"`{name}`", row["corner"], str(row["samples"]), row["statistic"] or "every sample", figure,
+                           row["unit"], entry["limit"], row["netlist"], entry["status"]]))
     lines += ["", f"The run ended SIGNOFF {verdict}."]
     return "\n".join(lines) + "\n"
 

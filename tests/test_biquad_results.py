@@ -1,5 +1,8 @@
+import csv
 import importlib.util
 import json
+import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,17 +20,20 @@ spec.loader.exec_module(biquad_results)
 
 def values_with(tmp_path, changes=(), drop=(), add=()):
     """The case values with lines changed ({(row, where): {column: text}}), dropped or added."""
-    lines = (CASES / "values.csv").read_text().splitlines()
-    kept = [lines[0]]
-    for line in lines[1:]:
-        fields = dict(zip(biquad_results.COLUMNS, line.split(",")))
-        key = (fields["row"], fields["where"])
-        if key in drop or fields["row"] in drop:
-            continue
-        fields.update(dict(changes).get(key, {}))
-        kept.append(",".join(fields[column] for column in biquad_results.COLUMNS))
+    with open(CASES / "values.csv", newline="") as stream:
+        header, *lines = csv.reader(stream)
     path = tmp_path / "values.csv"
-    path.write_text("\n".join(kept + list(add)) + "\n")
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(header)
+        for line in lines:
+            fields = dict(zip(biquad_results.COLUMNS, line))
+            key = (fields["row"], fields["where"])
+            if key in drop or fields["row"] in drop:
+                continue
+            fields.update(dict(changes).get(key, {}))
+            writer.writerow(fields[column] for column in biquad_results.COLUMNS)
+        stream.writelines(line + "\n" for line in add)
     return path
 
 
@@ -37,6 +43,10 @@ def report_with(tmp_path, edit):
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report))
     return path
+
+
+def row_names(text):
+    return [line.split("`")[1] for line in text.splitlines() if line.startswith("| `")]
 
 
 def spec_check(report):
@@ -80,7 +90,7 @@ def test_the_stretch_rows_are_optional(tmp_path):
     text = biquad_results.table(biquad_results.read_values(path), *biquad_results.read_report(CASES / "report.json"),
                                 RUN, "report.json")
     assert "`biquad_" not in text
-    assert len([line for line in text.splitlines() if line.startswith("| `")]) == len(biquad_results.ROWS)
+    assert row_names(text) == [*biquad_results.ROWS, *biquad_results.SAMPLED]
 
 
 def test_a_row_on_the_layout_takes_the_status_of_its_own_item(tmp_path):
@@ -119,7 +129,7 @@ def test_a_missing_values_file_fails(tmp_path):
         biquad_results.read_values(tmp_path / "none.csv")
 
 
-@pytest.mark.parametrize("row", ["tuning_low", "supply_current_2mhz"])
+@pytest.mark.parametrize("row", ["tuning_low", "supply_current_2mhz", "lp_thd", "dynamic_range", "lp_thd_low"])
 def test_a_missing_row_fails_and_names_it(tmp_path, row):
     with pytest.raises(SystemExit, match=f"holds no row {row}$"):
         biquad_results.read_values(values_with(tmp_path, drop=(row,)))
@@ -167,6 +177,84 @@ def test_other_columns_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text((CASES / "values.csv").read_text().replace("unit,netlist", "netlist", 1))
     with pytest.raises(SystemExit, match="has the columns"):
+        biquad_results.read_values(path)
+
+
+# SAMPLED ROWS
+
+@pytest.mark.parametrize("order", [lambda lines: lines[::-1], lambda lines: random.Random(5).sample(lines, len(lines))],
+                         ids=["reversed", "shuffled"])
+def test_the_sampled_table_gives_least_and_greatest_in_any_line_order(tmp_path, capsys, order):
+    lines = (CASES / "values.csv").read_text().splitlines()
+    samples = [line for line in lines if line.startswith("q_mismatch,")]
+    reordered = order(samples)
+    assert len(samples) == 40 and reordered != samples
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([line for line in lines if line not in samples] + reordered) + "\n")
+
+    biquad_results.main(table(path))
+    text = capsys.readouterr().out
+    assert "| `q_mismatch` | tt | 40 | every sample | 0.901 to 1.044 | | at least 0.8, at most 1.2 | schematic | met (stretch) |" in text
+    assert text == (CASES / "expected.md").read_text()
+
+
+def test_a_run_without_the_sampled_rows_gives_no_second_table(tmp_path, capsys):
+    biquad_results.main(table(values_with(tmp_path, drop=tuple(biquad_results.SAMPLED))))
+    corners, _, verdict = (CASES / "expected.md").read_text().split("\n\n")
+    assert capsys.readouterr().out == corners + "\n\n" + verdict
+
+
+@pytest.mark.parametrize("present, missing", [("f0_sigma", "q_mismatch"), ("q_mismatch", "f0_sigma")])
+def test_one_sampled_row_without_the_other_fails(tmp_path, present, missing):
+    with pytest.raises(SystemExit, match=f"holds the sampled rows {present} but no row {missing}$"):
+        biquad_results.read_values(values_with(tmp_path, drop=(missing,)))
+
+
+@pytest.mark.parametrize("changes, drop, gap", [
+    ({}, (("q_mismatch", "tt sample 7"),), "no sample 7 among samples 1 to 40"),
+    ({("q_mismatch", "tt sample 40"): {"where": "tt sample 41"}}, (), "no sample 40 among samples 1 to 41"),
+], ids=["dropped", "renumbered"])
+def test_a_gap_in_the_sample_numbers_fails(tmp_path, changes, drop, gap):
+    with pytest.raises(SystemExit, match=f"gives q_mismatch {gap}$"):
+        biquad_results.read_values(values_with(tmp_path, changes=changes, drop=drop))
+
+
+@pytest.mark.parametrize("second", ["0.9823", "0.9901"])
+def test_a_repeated_sample_number_fails(tmp_path, second):
+    path = values_with(tmp_path, add=[f"q_mismatch,tt sample 7,{second},,schematic"])
+    with pytest.raises(SystemExit, match="gives q_mismatch sample 7 more than once"):
+        biquad_results.read_values(path)
+
+
+@pytest.mark.parametrize("where", ["tt, sigma/mean", "tt, sigma/mean of samples", "tt, sigma/mean of 0 samples",
+                                   "tt sigma/mean of 40 samples", "tt"])
+def test_a_statistic_without_its_sample_count_fails(tmp_path, where):
+    path = values_with(tmp_path, changes={("f0_sigma", "tt, sigma/mean of 40 samples"): {"where": where}})
+    with pytest.raises(SystemExit, match=f"line 50 gives f0_sigma at {re.escape(repr(where))}, which is neither"):
+        biquad_results.read_values(path)
+
+
+@pytest.mark.parametrize("row, changes, add, corners", [
+    ("q_mismatch", {("q_mismatch", "tt sample 40"): {"where": "ss sample 40"}}, [], "tt, ss"),
+    ("f0_sigma", {}, ['f0_sigma,"ff, sigma/mean of 40 samples",0.02107,,schematic'], "tt, ff"),
+])
+def test_sampled_lines_at_two_corners_fail(tmp_path, row, changes, add, corners):
+    with pytest.raises(SystemExit, match=f"gives {row} at more than one corner: {corners}$"):
+        biquad_results.read_values(values_with(tmp_path, changes=changes, add=add))
+
+
+def test_samples_at_another_corner_fail(tmp_path):
+    changes = {("q_mismatch", f"tt sample {number}"): {"where": f"sf sample {number}"} for number in range(1, 41)}
+    with pytest.raises(SystemExit, match="line 51 gives q_mismatch at 'sf sample 1', whose corner is not one of tt, ss, ff"):
+        biquad_results.read_values(values_with(tmp_path, changes=changes))
+
+
+@pytest.mark.parametrize("value", ["", "nan", "inf", "0.95x"])
+@pytest.mark.parametrize("row, where, number", [("q_mismatch", "tt sample 12", 62),
+                                                ("f0_sigma", "tt, sigma/mean of 40 samples", 50)])
+def test_a_sampled_value_that_is_not_a_number_fails(tmp_path, row, where, number, value):
+    path = values_with(tmp_path, changes={(row, where): {"value": value}})
+    with pytest.raises(SystemExit, match=f"line {number} gives {row} at {where} no number"):
         biquad_results.read_values(path)
 
 

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from ophel_sizer.spectrum import STEM_GROUPS
+
+TOTALS = [  # label, name
+    ("input noise, 0.1 f0 to 2 f0", "in_rms_na"),
+    ("ngspice's own total", "in_rms_ngspice_na"),
+]
+TOTAL_UNIT = "nA rms"
+LEFT_OUT = ("bench",)
+GROUPS = [group for group in STEM_GROUPS if group not in LEFT_OUT]
+SUM_TOLERANCE = 0.5  # % of the output noise power
+BEGIN = "<!-- noise shares begin -->"
+END = "<!-- noise shares end -->"
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# NUMBER lets nan and inf through, so that the finite check can name them.
+NUMBER = re.compile(r"^[-+]?((\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|nan|inf|infinity)$", re.IGNORECASE)
+SHARE = re.compile(r"^share_(\w+)_pct$")
+
+
+def fail(text):
+    raise SystemExit(f"noise_shares: {text}")
+
+
+def share(group):
+    return f"share_{group}_pct"
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE.match(line)
+        if not match or not NUMBER.match(match.group(2)):
+            fail(f"{path} line {number} is not name = number: {line.strip()!r}")
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            fail(f"{path} line {number} gives {name} the number {match.group(2)}, which is not finite")
+        shared = SHARE.match(name)
+        if shared and shared.group(1) not in STEM_GROUPS:
+            fail(f"{path} line {number} gives a share of {shared.group(1)}, "
+                 "which is no device group of ophel_sizer.spectrum")
+        if name in found:
+            fail(f"{path} gives {name} twice")
+        found[name] = value
+
+    missing = [name for _, name in TOTALS if name not in found]
+    if missing:
+        fail(f"{path} holds no {', '.join(missing)}")
+    missing = [group for group in STEM_GROUPS if share(group) not in found]
+    if missing:
+        fail(f"{path} gives no share of {', '.join(missing)}")
+
+    total = sum(found[share(group)] for group in GROUPS)
+    if abs(total - 100) > SUM_TOLERANCE:
+        fail(f"{path} gives shares of the groups in the table that sum to {total:.2f} %, "
+             f"not to 100 within {SUM_TOLERANCE} %")
+    return found
+
+
+def table(runs):
+    def row(fields):
+        return "|" + "|".join(f" {field} " if field else " " for field in fields) + "|"
+
+    lines = [row(["Figure", *runs, "Unit"]), "|---" * (len(runs) + 2) + "|"]
+    for label, name in TOTALS:
+        lines.append(row([label, *(f"{figures[name]:.2f}" for figures in runs.values()), TOTAL_UNIT]))
+    for group in GROUPS:
+        cells = [f"{figures[share(group)]:.1f}" for figures in runs.values()]
+        lines.append(row([group.replace("_", " "), *cells, "%"]))
+    sums = [sum(figures[share(group)] for group in GROUPS) for figures in runs.values()]
+    lines.append(row(["sum of the groups", *(f"{total:.1f}" for total in sums), "%"]))
+    return "\n".join(lines) + "\n"
+
+
+def replace(note, text):
+    note = Path(note)
+    if not note.is_file():
+        fail(f"{note} is missing")
+    content = note.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        fail(f"{note} needs the markers {BEGIN} and {END} once each, in that order")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    note.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Input noise of the noise bench and each device group's share of it, one column per corner.")
+    parser.add_argument("runs", nargs="+", metavar="CORNER=LOG", help="a corner name and the post.log of its noise run")
+    parser.add_argument("--note", metavar="RUNS", help="open the table with a comment naming RUNS as the runs that made it")
+    parser.add_argument("--write", metavar="NOTE", help="replace the text between the noise share markers of NOTE")
+    arguments = parser.parse_args(argv)
+
+    runs = {}
+    for entry in arguments.runs:
+        corner, _, log = entry.partition("=")
+        if not corner or not log:
+            fail(f"{entry!r} is not CORNER=LOG")
+        if "|" in corner:
+            fail(f"corner {corner!r} holds a '|'")
+        if corner in runs:
+            fail(f"corner {corner!r} is given twice")
+        runs[corner] = read(log)
+
+    # The note goes into an HTML comment, which a newline or "-->" would break open.
+    if arguments.note is not None and ("\n" in arguments.note or "-->" in arguments.note or not arguments.note.strip()):
+        fail(f"--note {arguments.note!r} must name the runs on one line without '-->'")
+
+    text = table(runs)
+    if arguments.note is not None:
+        text = f"<!-- Generated by scripts/noise_shares.py from {arguments.note}. Do not edit. -->\n" + text
+    if arguments.write:
+        replace(arguments.write, text)
+    else:
+        sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -67,13 +67,19 @@ Each tap carries the record's five nfet_01v8 MOS capacitors (`bias.decoupling.ca
 
 ## Benches
 
-All four benches include `benches/biquad_dut.spice`, which places the block from its netlist and the two cell netlists, feeds an AC current into `in` and holds every output at `vcm` through a voltage source that reads its current. The IS code is set on one source, `vcode`, and decoded into the five bit lines, so a control block changes the code with one `alter`. Sign-off supplies the supply, the models and the netlists at each corner. `benches/biquad_f0.spice` finds f0 at one code as the geometric mean of the band-pass -3 dB points, and it stops the run with an error when a point lies outside the sweep. `benches/biquad_search.spice` finds the code whose f0 lies nearest a target in log, from the ends of the code range and then by bisection, and it stops the run with an error when no code reaches the target.
+Every bench includes `benches/biquad_dut.spice`, which places the block from its netlist and the two cell netlists, feeds an AC current into `in` and holds every output at `vcm` through a voltage source that reads its current. The IS code is set on one source, `vcode`, and decoded into the five bit lines, so a control block changes the code with one `alter`. Sign-off supplies the supply, the models and the netlists at each corner. `benches/biquad_f0.spice` finds f0 at one code as the geometric mean of the band-pass -3 dB points, and it stops the run with an error when a point lies outside the sweep.
+
+`benches/biquad_search.spice` finds the code whose f0 lies nearest a target in log. It starts at the record's code and the neighbour on the side of the target, which also give the direction in which f0 moves with the code. From there it steps away in steps that double until f0 passes the target, and bisects the last step. At each corner of the sign-off run this takes two to four AC runs, against seven for a bisection of the whole range, and from a poor start it takes at most eleven. It stops the run with an error when the search reaches the end of the range without a crossing. `benches/biquad_reach.spice` finds the lowest code whose f0 reaches a second target (2 MHz for the supply, 0.5 MHz for THD) from the first one's code, scaled by the ratio of the targets.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | `tune` | `f0_low_mhz` and `f0_high_mhz`, f0 at the lowest and highest code | `tuning_low`, `tuning_high` |
 | `ac` | `code_1mhz`, `f0_mhz` and `q` (f0 over the band-pass bandwidth) at the 1 MHz setting, `q_lp` from the low-pass peaking, each response at five multiples of f0, and `ap_ripple_db` up to 2 f0 | `q_1mhz`, `ap_ripple`, `biquad_code_1mhz`, `biquad_f0_1mhz`, `biquad_q_lp` |
 | `supply` | `code_1mhz` and `idd_ua` at the 1 MHz setting, `code_2mhz` and `idd_2mhz_ua` at the lowest code that reaches 2 MHz | `supply_current`, `supply_current_2mhz`, `biquad_code_2mhz` |
+| `thd` | `lp_thd_db` at the 1 MHz setting and `lp_thd_low_db` at the lowest code that reaches 0.5 MHz, 5 uA peak at f0 / 10 | `lp_thd`, `lp_thd_low` |
+| `noise` | `in_rms_na`, the input noise from 0.1 f0 to 2 f0 at the 1 MHz setting, `in_rms_ngspice_na`, ngspice's own total, and `share_GROUP_pct` for each device group | none |
+| `dr` | `level_1pct_ua`, the peak input at 1 % THD, `noise_rms_na` and `dr_db` | `dynamic_range` |
+| `mc` | `code`, `f0_mhz` and `q` at the record's code, one mismatch sample a run | `f0_sigma`, `q_mismatch` |
 | `startup` | `tail_ratio` and `ib_ratio`, the worst unit tail and follower IB after the supply events against the operating point, `level_shift_v`, the largest move of z1 and z2 from `vref` and of f1 and f2 from `vcm`, and `code_step_periods` | `startup_tail`, `startup_ib`, `startup_levels`, `code_step` |
 
 The `startup` bench reads the bias through replicas. A unit tail and a follower IB unit of each cell take their gates from the cells' own lines and sit at the tail drain and f-node levels. The supply events are a slow ramp followed by a short dip to 0 V, and then a fast ramp from 0 V. `benches/startup_read.spice` reads the replicas and the z and f levels where the supply has been flat for a while, and keeps the worst. The code step goes from 15 to 16 with a DC input of the input peak, and `code_step_periods` counts the periods of f0 at code 16 until the low-pass output stays within 1 % of its final value.
@@ -82,13 +88,38 @@ Where a bench cannot find its figure it says so instead of printing a number (`q
 
 `tests/test_biquad_block.py` runs `ac` and `startup` on the schematic netlists at tt. It compares the five responses with the equations at the chosen code, Q with the prediction, and the replica tail current with the record's unit current, and it checks that a biquad built without `MSI` and `MSC` fails the start-up bound.
 
+## Distortion, noise and dynamic range
+
+The `thd` bench drives `in` with a 5 uA peak sine at one tenth of the f0 that the search found at the code, so the stimulus period T follows the code. The run settles for one period and then records whole periods of the low-pass current at a fixed step (T/128 for two periods in the short form that CI runs, T/256 for eight in the long form, `-D form=long`). The deck writes the record with `wrdata` and the stimulus frequency beside it, and the post script `python -m ophel_sizer.spectrum thd` takes an FFT with no window. It refuses a record whose step is not fixed within 0.1 % or whose length is not a whole number of periods within 1e-4 of a period, drops the closing sample, and sums harmonics 2 to 10 against the fundamental.
+
+The `noise` bench runs `.noise` of the low-pass current (read by a current-controlled source, 1 V per A) referred to the input current, at 200 points a decade from 0.1 f0 to 2 f0. ngspice integrates the input noise with the gain of each interval's upper end, which reads 3 % high at 50 points a decade where the low-pass rolls off. The post script therefore integrates the input density itself, taking each interval as a power law, and fails when its figure and ngspice's total differ by more than 2 %. It also groups the output noise by device from ngspice's totals (the pair, degeneration, tails, PMOS loads, the NMOS mirrors of the copies, the followers, the cells' bias lines, the code switches, the bias core and the references), and fails when a device belongs to no group or the devices do not add up to the total.
+
+The kit's res_xhigh_po model gives its body no noise. `ophel_sizer.resnoise` flattens the block's netlists from the bench's `xdut` line, finds every res_xhigh_po (the 62 degeneration resistors and the 16 segments of the reference string), and writes `build/spice/biquad_resnoise.spice`. For each resistor a 1 ohm resistor to ground gives a voltage of density sqrt(4kT), and a behavioural source across the resistor turns it into a current of 1/sqrt(R) times that voltage. R is read from a replica of the same length at the corner's own model and temperature, and the source carries no DC current, so the operating point is unchanged. The `noise` and `dr` benches include it.
+
+The `dr` bench finds the 1 MHz setting and its noise as the `noise` bench does, then records the low-pass output at amplitudes of 4 uA times 2^(n/4) (n = 0, 2, 4 up to 10 in the short form, every n up to 12 in the long form). It stops at the first record whose THD, from a DFT of the harmonics in the deck, lies 2 dB past 1 %. The post script takes the first crossing of -40 dB between two records, interpolated in dB against the log of the amplitude, and gives `dr_db` = 20 log10(I at 1 %, rms / noise, rms).
+
+The `mc` bench runs at the record's code, which is the code of the 1 MHz setting at tt (Results), and sign-off runs it for 40 fixed-seed mismatch samples at tt. Each sample finds f0 and Q from the band-pass -3 dB points between 0.1 and 10 MHz. Its operating point starts from the node voltages of the operating point at tt, which `make` writes as `.nodeset` lines (`ophel_sizer.nodeset`), because gmin stepping from the default start once drove a segment of the reference string into an overflow of the kit's resistor model and voided the sample. From these guesses a sample converges in about ten Newton steps.
+
+`tests/test_spectrum.py` checks the FFT on synthetic records (a 1 % third harmonic gives -40 dB within 0.1 dB, a record of a fractional number of periods or of an uneven step is refused, a missing or garbled column fails), the 1 % search on rising curves and on crossings given in either order, the noise integral against ngspice's total and against 4kTR through a single pole on an RC run, the dynamic range against a hand calculation from the printed level and noise, and the added noise of one res_xhigh_po of the kit against 4kT/R from its own operating point.
+
+The short and long forms were compared at tt on the schematic. The short form's figures are those of the sign-off run of Results, and the long form's come from `signoff sim signoff/biquad.toml thd --schematic --corner tt -D form=long` and the same command for `dr`, on the tree of the same commit. The short form gave `lp_thd_db` -53.35 dB, `lp_thd_low_db` -37.52 dB and `dr_db` 50.21 dB, and the long form -53.34 dB, -37.52 dB and 50.38 dB, so the two agree within 0.2 dB. The long form of `dr` took seven records, the short form four.
+
+### Noise by device group
+
+The table gives the input noise and each group's share of the output noise power at the 1 MHz setting. `scripts/noise_shares.py` writes it from the `noise` bench's post logs of the sign-off run of Results, for example
+
+    build/venv/bin/python scripts/noise_shares.py --note "RUN" --write doc/biquad.md tt=build/signoff/biquad/spec/noise/tt/post.log ss=... ff=...
+
+<!-- noise shares begin -->
+<!-- noise shares end -->
+
 ## Results
 
 The table below is written by `scripts/biquad_results.py` from the spec values and the report of one sign-off run, for example
 
     build/venv/bin/python scripts/biquad_results.py --run "signoff run signoff/biquad.toml at COMMIT" --write doc/biquad.md
 
-The limit and the status of each row are those that the run judged. A row whose figures come from the schematic is held by its `/schematic` item, and a stretch row gates nothing. The corners are those of the locked limits.
+The limit and the status of each row are those that the run judged. A row whose figures come from the schematic is held by its `/schematic` item, and a stretch row gates nothing. The corners are those of the locked limits. The second table holds the Monte Carlo rows, which are judged at tt alone.
 
 <!-- biquad results begin -->
 <!-- Generated by scripts/biquad_results.py from signoff run signoff/biquad.toml at commit 63f2761. Do not edit. -->
@@ -119,4 +150,7 @@ The run ended SIGNOFF OPEN.
 - The code step from 15 to 16 leaves the block in a second DC state at ff (Results), with a follower starved of current, because the followers are class A with a fixed IB while the x outputs reach the side current of the code (Design review, row 33).
 - The core current moves with temperature. Gm follows 1/R, but the unit current that sets the tails, IB and the supply follows the devices, and the cell margins of the ZC-CFTA cells note were found with an ideal `ibias`. The supply prediction also takes the core at the record's current at every corner. No row holds the core current itself, and the test at tt holds it to the record only there.
 - With no input, the low-pass, band-reject and all-pass outputs carry about -1 uA in an operating-point run at tt (Design review, row 31), because the loop holds the follower copies' offsets with z1 and z2 a few mV away from `vref`. The offset is not yet measured at the other corners, and it takes part of the class-A range of the output copies.
+- The dynamic range misses 55 dB at every corner, and the THD at the lowest code that reaches 0.5 MHz misses 1 % at tt and ff (Design review, rows 36 and 37). Both belong to the allocation and the dynamic-range levers of the sizing.
+- Under mismatch, f0 spreads by more than the 5 % of its stretch row and Q leaves 0.8 to 1.2 in one sample of 40 (Design review, row 38).
+- The `mc` bench starts from `.nodeset` guesses written from the schematic at tt. On an extracted netlist they must be written from that netlist, or they are ignored (Design review, row 39).
 - The `ibias1` and `ibias2` lines carry no RC filter, so the core's noise reaches the tails unfiltered. The code switches tail gates onto these lines, and a filter would lengthen the dip in IS after every code step that the `code_step` row bounds.

@@ -9,9 +9,17 @@
 | `startup_ib` | 1.0000 | 0.9999 | 1.0001 | | at least 0.95, at most 1.05 | schematic | met |
 | `startup_levels` | 0.00041 | 0.00127 | 0.00033 | V | at most 0.05 | schematic | met |
 | `code_step` | 3.21 | 4.09 | 2.75 | | at most 10 | schematic | met |
+| `lp_thd` | -52.4 | -47.8 | -55.0 | dB | at most -40 | schematic | met |
+| `dynamic_range` | 56.8 | 53.5 | 58.1 | dB | at least 55 | schematic | missed, pending |
 | `ap_ripple` | 0.413 | 0.538 | 0.331 | dB | at most 1 | schematic | met (stretch) |
 | `supply_current_2mhz` | 214.7 | 209.2 | 223.1 | uA | at most 200 | schematic | missed (stretch) |
+| `lp_thd_low` | -41.7 | -38.3 | -43.6 | dB | at most -40 | schematic | missed (stretch) |
 | `biquad_code_1mhz` | 8 | 10 | 6 | | no limit | schematic | measured (stretch) |
 | `biquad_f0_1mhz` | 1.013 | 0.9874 | 1.044 | MHz | no limit | schematic | measured (stretch) |
+
+| Row | Corner | Samples | Statistic | Figure | Unit | Limit | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| `f0_sigma` | tt | 40 | sigma/mean | 0.0183 | | at most 0.05 | schematic | met (stretch) |
+| `q_mismatch` | tt | 40 | every sample | 0.901 to 1.044 | | at least 0.8, at most 1.2 | schematic | met (stretch) |
 
 The run ended SIGNOFF OPEN.
