@@ -12,7 +12,7 @@ spec = importlib.util.spec_from_file_location("noise_shares", SCRIPT)
 noise_shares = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(noise_shares)
 
-LOGS = {corner: CASES / f"{corner}.log" for corner in ("tt", "ss", "ff")}
+LOGS = {corner: CASES / f"{corner}.txt" for corner in ("tt", "ss", "ff")}
 NOTE = """# Noise
 
 Text before the table.
@@ -45,7 +45,7 @@ def arguments(*corners):
 # TABLE
 
 def test_the_hand_written_logs_give_the_hand_worked_table(capsys):
-    noise_shares.main(["--note", "the hand-written logs tt.log, ss.log and ff.log", *arguments("tt", "ss", "ff")])
+    noise_shares.main(["--note", "the hand-written logs tt.txt, ss.txt and ff.txt", *arguments("tt", "ss", "ff")])
     assert capsys.readouterr().out == (CASES / "expected.md").read_text()
 
 
@@ -61,7 +61,7 @@ def test_the_corners_keep_the_order_given(capsys, order):
 
 
 def test_the_bench_group_makes_no_row(tmp_path):
-    path = edited(tmp_path, "tt.log", {"share_mirror_pct": "share_mirror_pct = 44.8183",
+    path = edited(tmp_path, "tt.txt", {"share_mirror_pct": "share_mirror_pct = 44.8183",
                                        "share_bench_pct": "share_bench_pct = 0.2"})
     text = noise_shares.table({"tt": noise_shares.read(path)})
     assert "bench" not in text
@@ -77,7 +77,7 @@ def test_the_bench_group_makes_no_row(tmp_path):
     ("44.4190", "99.40", False),
 ])
 def test_the_groups_sum_to_100_within_half_a_percent(tmp_path, mirror, total, agrees):
-    path = edited(tmp_path, "tt.log", {"share_mirror_pct": f"share_mirror_pct = {mirror}"})
+    path = edited(tmp_path, "tt.txt", {"share_mirror_pct": f"share_mirror_pct = {mirror}"})
     if agrees:
         text = noise_shares.table({"tt": noise_shares.read(path)})
         assert f"| sum of the groups | {total} | % |" in text
@@ -103,58 +103,58 @@ def test_a_missing_log_fails(tmp_path):
     "Error: the device totals add up to 1.2e-07",
 ])
 def test_a_line_that_is_not_name_equals_number_fails(tmp_path, line):
-    path = edited(tmp_path, "tt.log", {"share_load_pct": line})
+    path = edited(tmp_path, "tt.txt", {"share_load_pct": line})
     with pytest.raises(SystemExit, match="line 6 is not name = number"):
         noise_shares.read(path)
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf", "1e999"])
 def test_a_number_that_is_not_finite_fails(tmp_path, value):
-    path = edited(tmp_path, "tt.log", {"in_rms_na": f"in_rms_na = {value}"})
+    path = edited(tmp_path, "tt.txt", {"in_rms_na": f"in_rms_na = {value}"})
     with pytest.raises(SystemExit, match=f"line 1 gives in_rms_na the number {value}, which is not finite"):
         noise_shares.read(path)
 
 
 @pytest.mark.parametrize("group", ["switch", "cell_bias", "bench"])
 def test_a_group_with_no_share_fails_and_names_it(tmp_path, group):
-    path = edited(tmp_path, "tt.log", {f"share_{group}_pct": None})
+    path = edited(tmp_path, "tt.txt", {f"share_{group}_pct": None})
     with pytest.raises(SystemExit, match=f"gives no share of {group}$"):
         noise_shares.read(path)
 
 
 def test_a_share_of_an_unknown_group_fails_and_names_it(tmp_path):
-    path = edited(tmp_path, "tt.log", {}, added="share_output_stage_pct = 0\n")
+    path = edited(tmp_path, "tt.txt", {}, added="share_output_stage_pct = 0\n")
     with pytest.raises(SystemExit, match="line 14 gives a share of output_stage, which is no device group"):
         noise_shares.read(path)
 
 
 @pytest.mark.parametrize("name", ["share_load_pct", "in_rms_ngspice_na"])
 def test_a_name_given_twice_fails(tmp_path, name):
-    path = edited(tmp_path, "tt.log", {}, added=f"{name} = 1\n")
+    path = edited(tmp_path, "tt.txt", {}, added=f"{name} = 1\n")
     with pytest.raises(SystemExit, match=f"gives {name} twice"):
         noise_shares.read(path)
 
 
 @pytest.mark.parametrize("name", ["in_rms_na", "in_rms_ngspice_na"])
 def test_a_missing_total_fails_and_names_it(tmp_path, name):
-    path = edited(tmp_path, "tt.log", {name: None})
+    path = edited(tmp_path, "tt.txt", {name: None})
     with pytest.raises(SystemExit, match=f"holds no {name}$"):
         noise_shares.read(path)
 
 
 def test_a_share_in_exponent_form_is_read(tmp_path):
-    path = edited(tmp_path, "tt.log", {"share_switch_pct": "share_switch_pct = 1.07262e-05"})
+    path = edited(tmp_path, "tt.txt", {"share_switch_pct": "share_switch_pct = 1.07262e-05"})
     assert noise_shares.read(path)["share_switch_pct"] == 1.07262e-05
 
 
 def test_blank_lines_are_passed_over(tmp_path):
-    path = edited(tmp_path, "tt.log", {"share_tail_pct": "\nshare_tail_pct = 1.83914\n"})
+    path = edited(tmp_path, "tt.txt", {"share_tail_pct": "\nshare_tail_pct = 1.83914\n"})
     assert noise_shares.read(path)["share_tail_pct"] == 1.83914
 
 
 # FAULTS OF THE ARGUMENTS
 
-@pytest.mark.parametrize("entry", ["tt.log", f"={CASES / 'tt.log'}", "tt="])
+@pytest.mark.parametrize("entry", ["tt.txt", f"={CASES / 'tt.log'}", "tt="])
 def test_an_entry_that_is_not_corner_equals_log_fails(entry):
     with pytest.raises(SystemExit, match="is not CORNER=LOG"):
         noise_shares.main([entry])
@@ -190,7 +190,7 @@ def test_a_failing_run_exits_non_zero_and_prints_no_table(tmp_path):
 def test_write_replaces_only_the_text_between_the_markers(tmp_path, capsys):
     note = tmp_path / "noise.md"
     note.write_text(NOTE)
-    noise_shares.main(["--write", str(note), "--note", "the hand-written logs tt.log, ss.log and ff.log",
+    noise_shares.main(["--write", str(note), "--note", "the hand-written logs tt.txt, ss.txt and ff.txt",
                        *arguments("tt", "ss", "ff")])
     assert capsys.readouterr().out == ""
     head, _, tail = NOTE.partition("an old table\n")
