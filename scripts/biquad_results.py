@@ -10,6 +10,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from ophel_sizer.notes import NoteError, replace_between
+
 VALUES = Path("build/signoff/biquad/spec/values.csv")
 REPORT = Path("build/signoff/biquad/report.json")
 CORNERS = ("tt", "ss", "ff")
@@ -224,15 +226,10 @@ def table(rows, verdict, judged, run, report_path):
 
 
 def replace(note, text):
-    note = Path(note)
-    if not note.is_file():
-        fail(f"{note} is missing")
-    content = note.read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
-        fail(f"{note} needs the markers {BEGIN} and {END} once each, in that order")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    note.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+    try:
+        replace_between(note, BEGIN, END, text)
+    except NoteError as error:
+        fail(str(error))
 
 
 def main(argv=None):
