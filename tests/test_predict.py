@@ -253,3 +253,54 @@ def test_pair_unit_against_a_direct_run(tmp_path):
     direct = spice.run("\n".join(lines) + "\n", tmp_path, name="unit", values=["gm_us", "source_v"]).values
     assert unit.gm_unit * 1e6 == pytest.approx(direct["gm_us"], rel=0.02)
     assert unit.source == pytest.approx(direct["source_v"], abs=0.01)
+
+
+# ALLOCATION
+
+def rising(codes_per_mhz=8.2, offset=0.0):
+    return lambda code: (code + offset) / codes_per_mhz * 1e6
+
+
+@pytest.mark.parametrize("f0, expected", [
+    (rising(8.2), 8),                                       # 0.976 and 1.098 MHz: 8 nearer in log
+    (lambda code: {7: 0.9e6, 8: 1.12e6}.get(code, code * 1.1e5 if code < 7 else code * 1.4e5), 7),  # 0.9 nearer than 1.12 in log
+    (lambda code: 1e6 * (0.5 if code < 10 else 2.0), 9),    # log tie: 0.5 and 2.0 MHz, the lower code
+    (rising(1.0), 1),                                       # code 1 reaches 1 MHz exactly
+])
+def test_nearest_code_in_log(f0, expected):
+    assert predict.nearest_code(f0, 31, 1e6) == expected
+
+
+@pytest.mark.parametrize("f0", [rising(40.0), rising(0.9)])
+def test_no_code_reaches_the_target(f0):
+    assert predict.nearest_code(f0, 31, 1e6) is None
+
+
+@pytest.mark.parametrize("totals, expected", [({"tt": 181.6e-6, "ss": 211.3e-6, "ff": 152.0e-6}, "ss"),
+                                              ({"ff": 152.0e-6, "ss": 211.3e-6, "tt": 181.6e-6}, "ss"),
+                                              ({"tt": 211.4e-6, "ss": 211.3e-6}, "tt"),
+                                              ({"ss": 211.3e-6, "tt": 211.4e-6}, "tt")])
+def test_worst_supply_corner_in_either_order(totals, expected):
+    assert predict.worst_supply(totals) == (expected, totals[expected])
+
+
+@pytest.mark.parametrize("blocks", [{"a": 3.0, "b": 9.0, "c": 1.0, "d": 5.0}, {"d": 5.0, "c": 1.0, "b": 9.0, "a": 3.0}])
+def test_largest_consumers_in_either_order(blocks):
+    assert predict.largest_consumers(blocks) == [("b", 9.0), ("d", 5.0), ("a", 3.0)]
+
+
+def signoff_codes():
+    """The code of the 1 MHz setting at each corner, from the sign-off results table of the biquad note."""
+    for line in (ROOT / "doc" / "biquad.md").read_text().splitlines():
+        if line.startswith("| `biquad_code_1mhz` |"):
+            cells = [cell.strip() for cell in line.split("|")[2:5]]
+            return dict(zip(("tt", "ss", "ff"), (int(cell) for cell in cells)))
+    raise AssertionError("the biquad note has no biquad_code_1mhz row")
+
+
+def test_allocation_takes_the_codes_that_signoff_found():
+    allocated = predict.allocation(record(), BUILT)
+    assert {corner: e["code"] for corner, e in allocated["corners"].items()} == signoff_codes()
+    assert allocated["worst_corner"] == "ss"
+    ss = allocated["corners"]["ss"]
+    assert allocated["worst_a"] == pytest.approx(sum(predict.supply(record(), ss["code"], "ss", BUILT).values()))

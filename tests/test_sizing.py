@@ -250,3 +250,22 @@ def test_a_larger_peak_narrows_the_pmos_window():
     large, _ = predict.cascode_bounds(rec, "ss", code, 10e-6, built_folder())
     assert large.low > small.low and large.low_by == "MPOC_z"
     assert large.room < small.room
+
+
+# SUPPLY BUDGET
+
+@pytest.fixture(scope="module")
+def worst_supply():
+    return predict.allocation(record(), BUILT)["worst_a"]
+
+
+def test_budget_just_below_the_need_names_the_shortfall_and_the_largest_consumers(worst_supply):
+    lines = sizing.budget_step(record(), worst_supply - 0.1e-6, BUILT).lines
+    assert lines[0].startswith("at the 1 MHz setting of ss, code 10,")
+    assert lines[-1] == ("over it by 0.10 uA; the largest consumers are cfta1 transconductor 78.75 uA, "
+                         "cfta2 transconductor 70.00 uA, cfta2 follower 28.00 uA")
+
+
+def test_budget_just_above_the_need_is_met(worst_supply):
+    lines = sizing.budget_step(record(), worst_supply + 0.1e-6, BUILT).lines
+    assert lines[-1].startswith("total ") and "over it" not in " ".join(lines)

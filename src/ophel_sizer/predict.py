@@ -641,6 +641,55 @@ def supply(record, code, corner="tt", folder=None):
     return blocks
 
 
+# ALLOCATION
+# The 1 MHz setting takes a different code at each corner, and the supply row holds at every one,
+# so the budget is met or missed at the corner whose own code draws the most.
+
+def nearest_code(f0, top, target):
+    """The code in 1 to top whose f0 (a function of the code, rising) lies nearest the target in log,
+    the lower on a tie, or None when no code reaches it."""
+    low, high = 1, top
+    if f0(low) >= target:
+        return low if math.isclose(f0(low), target) else None
+    if f0(high) < target:
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f0(middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return high if abs(math.log(f0(high) / target)) < abs(math.log(f0(low) / target)) else low
+
+
+def setting_code(record, corner, target=1e6, folder=None):
+    """The code of the setting whose predicted f0 lies nearest the target at a corner."""
+    return nearest_code(lambda code: response(record, code, corner, folder)["f0_hz"], top_code(record), target)
+
+
+def worst_supply(totals):
+    """The corner with the largest total of a {corner: amps} table, as (corner, amps)."""
+    corner = max(totals, key=lambda name: totals[name])
+    return corner, totals[corner]
+
+
+def allocation(record, folder=None):
+    """Supply by block at the code of the 1 MHz setting of every corner, and the worst corner."""
+    by_corner = {}
+    for corner in CORNERS:
+        code = setting_code(record, corner, folder=folder)
+        if code is None:
+            raise ValueError(f"no code reaches 1 MHz at {corner}")
+        by_corner[corner] = {"code": code, "blocks": supply(record, code, corner, folder)}
+    worst, total = worst_supply({corner: sum(e["blocks"].values()) for corner, e in by_corner.items()})
+    return {"corners": by_corner, "worst_corner": worst, "worst_a": total}
+
+
+def largest_consumers(blocks, count=3):
+    """The blocks that draw the most, largest first, as (name, amps) pairs."""
+    return sorted(blocks.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
 def reference_resistor(record, corner="tt", folder=None):
     """Resistor of a constant-gm core: I R = VGS(diode) - VGS(wide device), both at the bias current.
 
@@ -906,6 +955,11 @@ def predict(record, folder=None):
                            for corner in ("tt", "ss", "ff")}
     result["supply_ua"] = {name: value * 1e6 for name, value in supply(record, code, folder=folder).items()}
     result["idd_ua"] = round(sum(result["supply_ua"].values()), 2)
+    shares = allocation(record, folder)
+    result["allocation"] = {corner: {"code": e["code"], "blocks_ua": {n: v * 1e6 for n, v in e["blocks"].items()}}
+                            for corner, e in shares["corners"].items()}
+    result["worst_supply_corner"] = shares["worst_corner"]
+    result["worst_supply_ua"] = shares["worst_a"] * 1e6
     result["headroom"] = {corner: {name: headroom(record, name, code, peak, corner, folder) for name in ("cfta1", "cfta2")}
                           for corner in HEADROOM_CORNERS}
     result["cascodes"] = {corner: cascode_levels(record, code, peak, corner, folder) for corner in HEADROOM_CORNERS}
@@ -943,6 +997,16 @@ def text_report(result, source):
     lines += ["", f"supply at code {code}, tt: {result['idd_ua']:.1f} uA"]
     for name, value in result["supply_ua"].items():
         lines.append(f"  {value:7.2f} uA  {name}")
+    allocated = result["allocation"]
+    heads = [f"{corner}, code {entry['code']}" for corner, entry in allocated.items()]
+    lines += ["", "supply by block at the 1 MHz setting of each corner (uA)",
+              f"  {'block':28}" + "".join(f"{head:>16}" for head in heads)]
+    names = list(next(iter(allocated.values()))["blocks_ua"])
+    for name in names:
+        lines.append(f"  {name:28}" + "".join(f"{e['blocks_ua'][name]:16.2f}" for e in allocated.values()))
+    lines.append(f"  {'total':28}" + "".join(f"{sum(e['blocks_ua'].values()):16.2f}" for e in allocated.values()))
+    lines.append(f"worst corner for the supply: {result['worst_supply_corner']}, "
+                 f"{result['worst_supply_ua']:.1f} uA")
     lines.append("")
     for corner, entry in result["headroom"].items():
         for name, h in entry.items():

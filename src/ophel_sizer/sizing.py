@@ -560,17 +560,31 @@ def size(targets, folder=None, command=None, log=None):
         choices["divider"] = divider_step(record, folder, references)
         record = assemble(targets, choices)
 
-        budget = Step("supply")
-        blocks = predict.supply(record, code, folder=folder)
-        total = sum(blocks.values())
-        for name, value in blocks.items():
-            budget.say(f"{name}: {value * 1e6:.2f} uA")
-        budget.say(f"total {total * 1e6:.2f} uA against a budget of {targets.idd_a * 1e6:g} uA"
-                   + ("" if total <= targets.idd_a else ", over it"))
+        budget = budget_step(record, targets.idd_a, folder)
         steps = [cascode, pair, mirror, caps, coverage, linearity, reference, references, budget]
         cells.check_record(record)
         return record, steps
     raise SizingError("no IS code covers the tuning range at every corner")
+
+
+def budget_step(record, idd_a, folder=None):
+    """The supply by block at the corner whose 1 MHz setting draws the most, against the budget."""
+    budget = Step("supply")
+    shares = predict.allocation(record, folder)
+    worst = shares["worst_corner"]
+    entry = shares["corners"][worst]
+    budget.say(f"at the 1 MHz setting of {worst}, code {entry['code']}, the corner whose setting draws the most "
+               + "(" + ", ".join(f"{c} code {e['code']} {sum(e['blocks'].values()) * 1e6:.1f} uA"
+                                 for c, e in shares["corners"].items()) + ")")
+    for name, value in entry["blocks"].items():
+        budget.say(f"{name}: {value * 1e6:.2f} uA")
+    total = shares["worst_a"]
+    budget.say(f"total {total * 1e6:.2f} uA against a budget of {idd_a * 1e6:g} uA")
+    if total > idd_a:
+        consumers = ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in
+                              predict.largest_consumers(entry["blocks"]))
+        budget.say(f"over it by {(total - idd_a) * 1e6:.2f} uA; the largest consumers are {consumers}")
+    return budget
 
 
 # COMMAND LINE
