@@ -203,14 +203,14 @@ A design review of the plan came before any design work, and a second reading of
      - None in this change. The bias core and the mirrors that copy its current to ``ibias1`` and ``ibias2`` are not sized for matching yet. Which devices dominate the spread has not been measured.
      - Stretch rows ``f0_sigma`` and ``q_mismatch`` from the ``mc`` bench.
    * - 39
-     - In one of 40 mismatch samples, the operating point needed gmin stepping. A trial point drove one segment of the reference string so far that the kit's res_xhigh_po model overflowed (``out of range for ^``), and ngspice's error voided the sample.
+     - Without a starting guess, the operating point of every mismatch sample needs gmin stepping. In one of 40 samples a trial point drove one segment of the reference string so far that the kit's res_xhigh_po model overflowed (``out of range for ^``), and ngspice's error voided the sample.
      - moderate
      - ``make`` writes the node voltages of the operating point at tt and the record's code as ``.nodeset`` lines (``build/spice/biquad_nodeset.spice``), and the ``mc`` bench starts from them. Every sample then converges without gmin stepping. ngspice ignores a guess for a node that a netlist lacks, so on an extracted netlist the guesses will be lost until they are written from it.
      - ``tests/test_nodeset.py`` holds that the guesses change neither f0 nor Q and remove the gmin stepping. Rows ``f0_sigma`` and ``q_mismatch`` measure all 40 samples.
    * - 40
      - The 1 MHz search bisected the whole code range in every bench at every corner, which took seven AC runs. Each run starts with an operating point of about 2,000 Newton iterations that takes about 6 s, and the new benches would have taken CI past its time.
      - minor
-     - The search starts at the record's code and its neighbour on the side of the target, and then steps away in doubling steps and bisects. It takes two to four AC runs at the three corners, and at most eleven from a poor start.
+     - The search starts at the record's code and its neighbour on the side of the target, and then steps away in doubling steps and bisects. In the sign-off run of the biquad note it took two AC runs at tt and five at ss and ff, and from a poor start it takes at most eleven.
      - The search tests of ``tests/test_biquad_benches.py``, with f0 rising and falling, the crossing near and far from the start, and no code in reach.
    * - 41
      - The ``thd`` and ``dr`` benches run a short form in CI, with a coarser time step, fewer periods and coarser amplitude steps, which could read a different figure from the datasheet's long form.

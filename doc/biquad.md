@@ -69,7 +69,7 @@ Each tap carries the record's five nfet_01v8 MOS capacitors (`bias.decoupling.ca
 
 Every bench includes `benches/biquad_dut.spice`, which places the block from its netlist and the two cell netlists, feeds an AC current into `in` and holds every output at `vcm` through a voltage source that reads its current. The IS code is set on one source, `vcode`, and decoded into the five bit lines, so a control block changes the code with one `alter`. Sign-off supplies the supply, the models and the netlists at each corner. `benches/biquad_f0.spice` finds f0 at one code as the geometric mean of the band-pass -3 dB points, and it stops the run with an error when a point lies outside the sweep.
 
-`benches/biquad_search.spice` finds the code whose f0 lies nearest a target in log. It starts at the record's code and the neighbour on the side of the target, which also give the direction in which f0 moves with the code. From there it steps away in steps that double until f0 passes the target, and bisects the last step. At each corner of the sign-off run this takes two to four AC runs, against seven for a bisection of the whole range, and from a poor start it takes at most eleven. It stops the run with an error when the search reaches the end of the range without a crossing. `benches/biquad_reach.spice` finds the lowest code whose f0 reaches a second target (2 MHz for the supply, 0.5 MHz for THD) from the first one's code, scaled by the ratio of the targets.
+`benches/biquad_search.spice` finds the code whose f0 lies nearest a target in log. It starts at the record's code and the neighbour on the side of the target, which also give the direction in which f0 moves with the code. From there it steps away in steps that double until f0 passes the target, and bisects the last step. In the sign-off run of Results the 1 MHz search took two AC runs at tt and five at ss and ff, against seven for a bisection of the whole range, and from a poor start it takes at most eleven. It stops the run with an error when the search reaches the end of the range without a crossing. `benches/biquad_reach.spice` finds the lowest code whose f0 reaches a second target (2 MHz for the supply, 0.5 MHz for THD) from the first one's code, scaled by the ratio of the targets.
 
 | Bench | Prints | Rows |
 |---|---|---|
