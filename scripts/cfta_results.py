@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from ophel_sizer.notes import NoteError, check_label, corner_runs, table_row
+
 ROWS = [
     ("alpha, cfta1", ("alpha1",), 3, ""),
     ("alpha, cfta2", ("alpha2",), 3, ""),
@@ -58,13 +60,10 @@ def read(path):
 
 
 def table(runs):
-    def row(fields):
-        return "|" + "|".join(f" {field} " if field else " " for field in fields) + "|"
-
-    lines = [row(["Figure", *runs, "Unit"]), "|---" * (len(runs) + 2) + "|"]
+    lines = [table_row(["Figure", *runs, "Unit"]), "|---" * (len(runs) + 2) + "|"]
     for label, names, digits, unit in ROWS:
         cells = [" / ".join(f"{figures[name]:.{digits}f}" for name in names) for figures in runs.values()]
-        lines.append(row([label, *cells, unit]))
+        lines.append(table_row([label, *cells, unit]))
     return "\n".join(lines) + "\n"
 
 
@@ -74,20 +73,12 @@ def main(argv=None):
     parser.add_argument("--note", metavar="RUNS", help="open the table with a comment naming RUNS as the runs that made it")
     arguments = parser.parse_args(argv)
 
-    runs = {}
-    for entry in arguments.runs:
-        corner, _, log = entry.partition("=")
-        if not corner or not log:
-            raise SystemExit(f"cfta_results: {entry!r} is not CORNER=LOG")
-        if "|" in corner:
-            raise SystemExit(f"cfta_results: corner {corner!r} holds a '|'")
-        if corner in runs:
-            raise SystemExit(f"cfta_results: corner {corner!r} is given twice")
-        runs[corner] = read(log)
-
-    # The note goes into an HTML comment, which a newline or "-->" would break open.
-    if arguments.note is not None and ("\n" in arguments.note or "-->" in arguments.note or not arguments.note.strip()):
-        raise SystemExit(f"cfta_results: --note {arguments.note!r} must name the runs on one line without '-->'")
+    try:
+        runs = corner_runs(arguments.runs, read)
+        if arguments.note is not None:
+            check_label(arguments.note)
+    except NoteError as error:
+        raise SystemExit(f"cfta_results: {error}") from None
 
     text = table(runs)
     if arguments.note is not None:

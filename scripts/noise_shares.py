@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from ophel_sizer.notes import NoteError, replace_between
+from ophel_sizer.notes import NoteError, check_label, corner_runs, replace_between, table_row
 from ophel_sizer.spectrum import STEM_GROUPS
 
 TOTALS = [  # label, name
@@ -71,17 +71,14 @@ def read(path):
 
 
 def table(runs):
-    def row(fields):
-        return "|" + "|".join(f" {field} " if field else " " for field in fields) + "|"
-
-    lines = [row(["Figure", *runs, "Unit"]), "|---" * (len(runs) + 2) + "|"]
+    lines = [table_row(["Figure", *runs, "Unit"]), "|---" * (len(runs) + 2) + "|"]
     for label, name in TOTALS:
-        lines.append(row([label, *(f"{figures[name]:.2f}" for figures in runs.values()), TOTAL_UNIT]))
+        lines.append(table_row([label, *(f"{figures[name]:.2f}" for figures in runs.values()), TOTAL_UNIT]))
     for group in GROUPS:
         cells = [f"{figures[share(group)]:.1f}" for figures in runs.values()]
-        lines.append(row([group.replace("_", " "), *cells, "%"]))
+        lines.append(table_row([group.replace("_", " "), *cells, "%"]))
     sums = [sum(figures[share(group)] for group in GROUPS) for figures in runs.values()]
-    lines.append(row(["sum of the groups", *(f"{total:.1f}" for total in sums), "%"]))
+    lines.append(table_row(["sum of the groups", *(f"{total:.1f}" for total in sums), "%"]))
     return "\n".join(lines) + "\n"
 
 
@@ -100,20 +97,12 @@ def main(argv=None):
     parser.add_argument("--write", metavar="NOTE", help="replace the text between the noise share markers of NOTE")
     arguments = parser.parse_args(argv)
 
-    runs = {}
-    for entry in arguments.runs:
-        corner, _, log = entry.partition("=")
-        if not corner or not log:
-            fail(f"{entry!r} is not CORNER=LOG")
-        if "|" in corner:
-            fail(f"corner {corner!r} holds a '|'")
-        if corner in runs:
-            fail(f"corner {corner!r} is given twice")
-        runs[corner] = read(log)
-
-    # The note goes into an HTML comment, which a newline or "-->" would break open.
-    if arguments.note is not None and ("\n" in arguments.note or "-->" in arguments.note or not arguments.note.strip()):
-        fail(f"--note {arguments.note!r} must name the runs on one line without '-->'")
+    try:
+        runs = corner_runs(arguments.runs, read)
+        if arguments.note is not None:
+            check_label(arguments.note)
+    except NoteError as error:
+        fail(str(error))
 
     text = table(runs)
     if arguments.note is not None:

@@ -45,6 +45,12 @@ def test_an_entry_without_a_corner_fails():
         margins.main(["tt.log"])
 
 
+def test_a_corner_given_twice_fails(tmp_path):
+    path = log(tmp_path, "tt.log", ["margin1_mta_v = 0.0499"])
+    with pytest.raises(SystemExit, match="^margins: corner 'tt' is given twice$"):
+        margins.main([f"tt={path}", f"tt={path}"])
+
+
 def test_a_log_with_only_triode_figures_fails(tmp_path):
     figures = margins.read(log(tmp_path, "tt.log", ["triode1_mldc_a_v = -0.0185"]))
     with pytest.raises(SystemExit, match="holds no signal-path margin"):

@@ -304,3 +304,11 @@ def test_allocation_takes_the_codes_that_signoff_found():
     assert allocated["worst_corner"] == "ss"
     ss = allocated["corners"]["ss"]
     assert allocated["worst_a"] == pytest.approx(sum(predict.supply(record(), ss["code"], "ss", BUILT).values()))
+
+
+def test_allocation_without_a_1mhz_code_fails():
+    rec = record()
+    rec["capacitors"]["c1"] *= 40
+    rec["capacitors"]["c2"] *= 40
+    with pytest.raises(predict.PredictError, match="no IS code reaches 1 MHz at tt"):
+        predict.allocation(rec, BUILT)

@@ -679,7 +679,7 @@ def allocation(record, folder=None):
     for corner in CORNERS:
         code = setting_code(record, corner, folder=folder)
         if code is None:
-            raise ValueError(f"no code reaches 1 MHz at {corner}")
+            raise PredictError(f"no IS code reaches 1 MHz at {corner} by the predicted f0")
         by_corner[corner] = {"code": code, "blocks": supply(record, code, corner, folder)}
     worst, total = worst_supply({corner: sum(e["blocks"].values()) for corner, e in by_corner.items()})
     return {"corners": by_corner, "worst_corner": worst, "worst_a": total}

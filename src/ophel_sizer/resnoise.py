@@ -16,6 +16,7 @@ MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 REPLICA_VOLTS = 0.1
 DUT = re.compile(r"^\s*(xdut)\s+(.*?)\s+(\S+)\s*$", re.IGNORECASE)
 LENGTH = re.compile(r"\bL\s*=\s*([0-9.eE+-]+)")
+MULTIPLE = re.compile(r"\b(mult|m)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -80,7 +81,12 @@ def find_resistors(subckts, top_cell, top_nets, prefix):
         if cell == MODEL:
             length = LENGTH.search(params)
             if not length or len(nets) != 3:
-                raise NetlistError(f"{prefix}.{name}: a {MODEL} without two terminals, a body and its L")
+                raise NetlistError(f"{prefix}.{name.lower()}: a {MODEL} without two terminals, a body and its L")
+            # One source stands for one body, so parallel bodies would be given too little noise.
+            multiples = [value for _, value in MULTIPLE.findall(params) if value != "1"]
+            if multiples:
+                raise NetlistError(f"{prefix}.{name.lower()}: a {MODEL} of multiple {multiples[0]}, "
+                                   "whose added noise would stand for one body only")
             found.append({"name": f"{prefix}.{name}".lower(), "a": net(nets[0]), "b": net(nets[1]),
                           "l": float(length.group(1))})
         elif cell in subckts:
