@@ -38,7 +38,7 @@ all: cells tables sizing
 cells: $(CELLS:%=build/netlist/%.json) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/xschem/%.spice) \
        $(CELLS:%=build/xschem/%.sch) build/xschem/biquad.sch build/xschem/biquad.spice build/xschem/biquad.sym \
        build/spice/kit.spice build/spice/cfta_levels.spice build/spice/cfta_replicas.spice \
-       build/spice/biquad_resnoise.spice build/spice/biquad_nodeset.spice
+       build/spice/biquad_resnoise.spice build/spice/biquad_nodeset.spice build/spice/biquad_pex.spice
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -110,6 +110,16 @@ build/spice/biquad_nodeset.spice: build/xschem/biquad.spice $(CELLS:%=build/xsch
                                   $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.nodeset --out $@
 
+# EXTRACTED CELLS
+# The block has no layout, so plain runs of the quiet bench place the block netlist over these,
+# renamed to biquad_pex. Sign-off extracts the cells again for its own runs.
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/biquad.toml $*
+
+build/spice/biquad_pex.spice: build/xschem/biquad.spice $(CELLS:%=build/extracted/%.spice) src/ophel_sizer/pexblock.py \
+                              $(VENV)/.installed
+	$(PYTHON) -m ophel_sizer.pexblock build/xschem/biquad.spice $(CELLS:%=build/extracted/%.spice) --out $@
+
 # LAYOUT
 # Magic without its rc file reports an unknown command, so the file is checked first.
 magicrc:
@@ -178,4 +188,4 @@ signoff: cells sizing
 	signoff run signoff/biquad.toml
 
 clean:
-	rm -rf build/netlist build/xschem build/gds build/signoff build/tables build/spice build/specs build/predict build/check
+	rm -rf build/netlist build/xschem build/gds build/extracted build/signoff build/tables build/spice build/specs build/predict build/check
