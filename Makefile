@@ -106,7 +106,7 @@ build/spice/biquad_resnoise.spice: build/xschem/biquad.spice $(CELLS:%=build/xsc
 
 # Operating point of the block at tt, the mc bench's starting guess.
 build/spice/biquad_nodeset.spice: build/xschem/biquad.spice $(CELLS:%=build/xschem/%.spice) benches/biquad_dut.spice \
-                                  build/spice/kit.spice build/spice/cfta_levels.spice src/ophel_sizer/nodeset.py \
+                                  benches/biquad_rig.spice build/spice/kit.spice build/spice/cfta_levels.spice src/ophel_sizer/nodeset.py \
                                   $(VENV)/.installed
 	$(PYTHON) -m ophel_sizer.nodeset --out $@
 

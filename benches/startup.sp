@@ -1,6 +1,5 @@
 * startup: the bias after slow and fast supply ramps and a dip, and the settling after a code step
 .include benches/biquad_dut.spice
-.csparam vdd_level={vdd_level}
 
 * BIAS REPLICAS
 * A unit tail and a follower IB unit of each cell, their gates copied from the cells' own lines.

@@ -12,9 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "biquad_standin.spice"
 LEVELS = ROOT / "build" / "spice" / "cfta_levels.spice"
-SHARED = ["biquad_dut.spice", "biquad_f0.spice", "biquad_search.spice", "biquad_probe.spice", "biquad_reach.spice"]
+SHARED = ["biquad_dut.spice", "biquad_pex_dut.spice", "biquad_rig.spice", "biquad_f0.spice", "biquad_search.spice",
+          "biquad_probe.spice", "biquad_reach.spice"]
 CELL_INCLUDES = ["build/spice/kit.spice", "build/xschem/cfta1.spice", "build/xschem/cfta2.spice",
                  "build/xschem/biquad.spice"]
+PEX_INCLUDES = ["build/spice/kit.spice", "build/spice/biquad_pex.spice"]
+RIG = "benches/biquad_rig.spice"
 CODES = range(1, 32)
 OUTPUTS = ["lp", "bp", "hp", "br", "ap"]
 MULTIPLES = {"0p1": 0.1, "0p5": 0.5, "1": 1, "2": 2, "10": 10}
@@ -95,12 +98,20 @@ def lay_out(folder, text):
     (folder / "benches").mkdir(parents=True)
     for name in SHARED:
         shutil.copy(BENCHES / name, folder / "benches" / name)
-    for name in CELL_INCLUDES:
+    for name in CELL_INCLUDES + PEX_INCLUDES:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text("* left empty: the stand-in needs no kit models and no CFTA cells\n")
     (folder / "build" / "xschem" / "biquad.spice").write_text(text)
+    (folder / "build" / "spice" / "biquad_pex.spice").write_text(as_pex(text))
     assert LEVELS.exists(), f"{LEVELS} is missing: run make first"
     shutil.copy(LEVELS, folder / "build" / "spice" / LEVELS.name)
+
+
+def as_pex(text):
+    """The stand-in under the name that the quiet bench places."""
+    text, count = re.subn(r"(?m)^(\.subckt|\.ends) biquad\b", r"\g<1> biquad_pex", text)
+    assert count == 2
+    return text
 
 
 def deck(bench):
@@ -132,9 +143,11 @@ SUPPLY_FIGURES = ["code_1mhz", "idd_ua", "code_2mhz", "idd_2mhz_ua"]
 # DECK FORM
 
 def test_decks_take_vdd_and_cells_from_signoff():
-    dut = (BENCHES / "biquad_dut.spice").read_text()
-    assert re.findall(r"(?m)^\.include (\S+)$", dut) == CELL_INCLUDES + ["build/spice/cfta_levels.spice"]
-    assert re.search(r"(?m)^\.param vdd_level=\{vdd\}$", dut)
+    for dut, includes in (("biquad_dut.spice", CELL_INCLUDES), ("biquad_pex_dut.spice", PEX_INCLUDES)):
+        assert re.findall(r"(?m)^\.include (\S+)$", (BENCHES / dut).read_text()) == includes + [RIG], dut
+    rig = (ROOT / RIG).read_text()
+    assert re.findall(r"(?m)^\.include (\S+)$", rig) == ["build/spice/cfta_levels.spice"]
+    assert re.search(r"(?m)^\.param vdd_level=\{vdd\}$", rig)
     for bench in ("tune", "ac", "supply"):
         text = (BENCHES / f"{bench}.sp").read_text()
         assert re.findall(r"(?m)^\.include (\S+)$", text)[0] == "benches/biquad_dut.spice", bench
@@ -142,10 +155,16 @@ def test_decks_take_vdd_and_cells_from_signoff():
         assert re.search(r"(?m)^set num_threads=1$", text), bench
 
 
+def test_both_duts_place_the_block_alike():
+    plain, = re.findall(r"(?m)^xdut (.*) biquad$", (BENCHES / "biquad_dut.spice").read_text())
+    pex, = re.findall(r"(?m)^xdut (.*) biquad_pex$", (BENCHES / "biquad_pex_dut.spice").read_text())
+    assert pex == plain
+
+
 def test_outputs_are_held_at_vcm():
-    dut = (BENCHES / "biquad_dut.spice").read_text()
+    rig = (ROOT / RIG).read_text()
     for output in OUTPUTS:
-        assert re.search(rf"(?m)^v{output} {output} 0 \{{vcm_level\}}$", dut), output
+        assert re.search(rf"(?m)^v{output} {output} 0 \{{vcm_level\}}$", rig), output
     assert re.search(rf"(?m)^\.param vcm_level={VCM}$", LEVELS.read_text())
 
 
