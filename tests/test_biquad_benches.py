@@ -13,7 +13,7 @@ BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "biquad_standin.spice"
 LEVELS = ROOT / "build" / "spice" / "cfta_levels.spice"
 SHARED = ["biquad_dut.spice", "biquad_pex_dut.spice", "biquad_rig.spice", "biquad_f0.spice", "biquad_search.spice",
-          "biquad_probe.spice", "biquad_reach.spice"]
+          "biquad_probe.spice", "biquad_reach.spice", "biquad_quiet.spice"]
 CELL_INCLUDES = ["build/spice/kit.spice", "build/xschem/cfta1.spice", "build/xschem/cfta2.spice",
                  "build/xschem/biquad.spice"]
 PEX_INCLUDES = ["build/spice/kit.spice", "build/spice/biquad_pex.spice"]
@@ -148,9 +148,10 @@ def test_decks_take_vdd_and_cells_from_signoff():
     rig = (ROOT / RIG).read_text()
     assert re.findall(r"(?m)^\.include (\S+)$", rig) == ["build/spice/cfta_levels.spice"]
     assert re.search(r"(?m)^\.param vdd_level=\{vdd\}$", rig)
-    for bench in ("tune", "ac", "supply"):
+    for bench in ("tune", "ac", "supply", "quiet"):
         text = (BENCHES / f"{bench}.sp").read_text()
-        assert re.findall(r"(?m)^\.include (\S+)$", text)[0] == "benches/biquad_dut.spice", bench
+        dut = "benches/biquad_pex_dut.spice" if bench == "quiet" else "benches/biquad_dut.spice"
+        assert re.findall(r"(?m)^\.include (\S+)$", text)[0] == dut, bench
         assert not re.search(r"(?im)^\s*\.(param vdd\s*=|lib\b)", text), bench
         assert re.search(r"(?m)^set num_threads=1$", text), bench
 
@@ -192,6 +193,14 @@ def test_tune_keeps_the_code_order_when_f0_falls(tmp_path, ideal):
     assert result.values["f0_low_mhz"] * 1e6 == pytest.approx(ideal_f0(ideal, parameters, 1), rel=1e-3)
     assert result.values["f0_high_mhz"] * 1e6 == pytest.approx(ideal_f0(ideal, parameters, 31), rel=1e-3)
     assert result.values["f0_low_mhz"] > result.values["f0_high_mhz"]
+
+
+def swinging(amplitude=1e-6):
+    """Changes that add a sine of 1 MHz to the low-pass output, its amplitude in proportion to the code."""
+    text = standin().replace("Blp vss lp I = V(gm,vss)*V(z1,vss)",
+                             f"Blp vss lp I = V(gm,vss)*V(z1,vss) + {amplitude!r}*V(code,vss)/31*sin(6.283185307e6*time)")
+    assert "sin(" in text
+    return text
 
 
 def test_band_pass_edges_outside_the_sweep_fail(tmp_path):
@@ -353,6 +362,40 @@ def test_supply_without_a_2mhz_code_says_so(tmp_path, ideal, changes):
     assert "note: no IS code reaches 2 MHz" in result.log
     with pytest.raises(spice.SpiceError, match="printed no value for idd_2mhz_ua"):
         spice.parse_values(result.log, ["idd_2mhz_ua"])
+
+
+# QUIET
+# The stand-in is linear and has no swing of its own. The added sine shows that each case runs at
+# its own code and that the swing is read peak to peak in uA.
+
+QUIET_CASES = [f"pp_{event}{code}_{cin}_ua" for cin in ("c0", "cmax") for event in ("up", "step") for code in ("31", "2mhz")]
+QUIET_FIGURES = QUIET_CASES + ["code_1mhz", "code_2mhz", "lp_pp_ua"]
+
+
+def test_quiet_standin_reads_no_swing(tmp_path, ideal):
+    figures = run(tmp_path, "quiet", QUIET_FIGURES).values
+    assert figures["code_1mhz"] == nearest_code(ideal, defaults())
+    assert figures["code_2mhz"] == lowest_reaching(ideal, defaults())
+    assert all(abs(figures[case]) < 1e-6 for case in QUIET_CASES)
+    assert figures["lp_pp_ua"] == max(figures[case] for case in QUIET_CASES)
+
+
+def test_quiet_reads_each_case_at_its_code(tmp_path, ideal):
+    lay_out(tmp_path, swinging())
+    figures = spice.run(deck("quiet"), tmp_path, name="quiet", values=QUIET_FIGURES).values
+    code = lowest_reaching(ideal, defaults())
+    for case in QUIET_CASES:
+        expected = 2 if "31" in case else 2 * code / 31
+        assert figures[case] == pytest.approx(expected, rel=0.01), case
+    assert figures["lp_pp_ua"] == pytest.approx(2, rel=0.01)
+
+
+def test_quiet_without_a_2mhz_code_prints_no_worst(tmp_path):
+    result = run(tmp_path, "quiet", ["code_1mhz", "pp_up31_c0_ua", "pp_step31_cmax_ua"], **crossing(1.99e6, 0.06e6, first=31))
+    assert "note: no IS code reaches 2 MHz" in result.log
+    for name in ("code_2mhz", "pp_up2mhz_c0_ua", "lp_pp_ua"):
+        with pytest.raises(spice.SpiceError, match=f"printed no value for {name}"):
+            spice.parse_values(result.log, [name])
 
 
 # FIGURES OF THE LIMITS

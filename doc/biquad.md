@@ -67,7 +67,7 @@ Each tap carries the record's five nfet_01v8 MOS capacitors (`bias.decoupling.ca
 
 ## Benches
 
-Every bench includes `benches/biquad_dut.spice`, which places the block from its netlist and the two cell netlists, feeds an AC current into `in` and holds every output at `vcm` through a voltage source that reads its current. The IS code is set on one source, `vcode`, and decoded into the five bit lines, so a control block changes the code with one `alter`. Sign-off supplies the supply, the models and the netlists at each corner. `benches/biquad_f0.spice` finds f0 at one code as the geometric mean of the band-pass -3 dB points, and it stops the run with an error when a point lies outside the sweep.
+Every bench includes `benches/biquad_dut.spice`, which places the block from its netlist and the two cell netlists over the common rig of `benches/biquad_rig.spice`. The rig feeds an AC current into `in`, which also carries a source capacitance of 1 aF that a control block can raise, and holds every output at `vcm` through a voltage source that reads its current. The IS code is set on one source, `vcode`, and decoded into the five bit lines, so a control block changes the code with one `alter`. Sign-off supplies the supply, the models and the netlists at each corner. `benches/biquad_f0.spice` finds f0 at one code as the geometric mean of the band-pass -3 dB points, and it stops the run with an error when a point lies outside the sweep.
 
 `benches/biquad_search.spice` finds the code whose f0 lies nearest a target in log. It starts at the record's code and the neighbour on the side of the target, which also give the direction in which f0 moves with the code. From there it steps away in steps that double until f0 passes the target, and bisects the last step. In the sign-off run of Results the 1 MHz search took two AC runs at tt and five at ss and ff, against seven for a bisection of the whole range, and from a poor start it takes at most eleven. It stops the run with an error when the search reaches the end of the range without a crossing. `benches/biquad_reach.spice` finds the lowest code whose f0 reaches a second target (2 MHz for the supply, 0.5 MHz for THD) from the first one's code, scaled by the ratio of the targets.
 
@@ -80,11 +80,16 @@ Every bench includes `benches/biquad_dut.spice`, which places the block from its
 | `noise` | `in_rms_na`, the input noise from 0.1 f0 to 2 f0 at the 1 MHz setting, `in_rms_ngspice_na`, ngspice's own total, and `share_GROUP_pct` for each device group | none |
 | `dr` | `level_1pct_ua`, the peak input at 1 % THD, `noise_rms_na` and `dr_db` | `dynamic_range` |
 | `mc` | `code`, `f0_mhz` and `q` at the record's code, one mismatch sample a run | `f0_sigma`, `q_mismatch` |
+| `quiet` | `code_1mhz`, `code_2mhz`, the low-pass swing of each case (`pp_up31_c0_ua` and so on) and `lp_pp_ua`, the largest | `quiet` |
 | `startup` | `tail_ratio` and `ib_ratio`, the worst unit tail and follower IB after the supply events against the operating point, `level_shift_v`, the largest move of z1 and z2 from `vref` and of f1 and f2 from `vcm`, and `code_step_periods` | `startup_tail`, `startup_ib`, `startup_levels`, `code_step` |
 
 The `startup` bench reads the bias through replicas. A unit tail and a follower IB unit of each cell take their gates from the cells' own lines and sit at the tail drain and f-node levels. The supply events are a slow ramp followed by a short dip to 0 V, and then a fast ramp from 0 V. `benches/startup_read.spice` reads the replicas and the z and f levels where the supply has been flat for a while, and keeps the worst. The code step goes from 15 to 16 with a DC input of the input peak, and `code_step_periods` counts the periods of f0 at code 16 until the low-pass output stays within 1 % of its final value.
 
-Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` when no code reaches 2 MHz), and the row that needs it is then reported as not measured.
+The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 20 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps.
+
+The bench is meant to run on the extracted cells. For plain ngspice runs, `make` extracts each cell with `signoff extract` into `build/extracted/`, and `python -m ophel_sizer.pexblock` writes `build/spice/biquad_pex.spice`, the block netlist renamed `biquad_pex` over the extracted cells renamed `cfta1_pex` and `cfta2_pex`, which `benches/biquad_pex_dut.spice` places on the same rig. Sign-off refuses such a deck, because it only counts a bench whose deck places one of its own cells by name. The sign-off bench is therefore a command, `python -m ophel_sizer.signoffbench benches/quiet.sp`, which replaces the deck's DUT include by sign-off's corner header and netlist and the schematic DUT without its kit and cell includes. A command bench that names `cfta1`, `cfta2` and `biquad` is given the two cells as extracted, ahead of the schematic copies that come with the block, and ngspice keeps the first definition of a subcircuit. The block's own devices stay schematic until it has a layout.
+
+Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` and `lp_pp_ua` when no code reaches 2 MHz), and the row that needs it is then reported as not measured.
 
 `tests/test_biquad_block.py` runs `ac` and `startup` on the schematic netlists at tt. It compares the five responses with the equations at the chosen code, Q with the prediction, and the replica tail current with the record's unit current, and it checks that a biquad built without `MSI` and `MSC` fails the start-up bound.
 
