@@ -203,6 +203,16 @@ def swinging(amplitude=1e-6):
     return text
 
 
+def test_tune_reads_no_f0_high_where_code_31_swings(tmp_path):
+    lay_out(tmp_path, swinging())
+    result = spice.run(deck("tune"), tmp_path, name="tune", values=["f0_low_mhz", "pp_up31_cmax_ua"])
+    assert result.values["pp_up31_cmax_ua"] == pytest.approx(2, rel=0.01)
+    assert "note: code 31 does not power up quiet" in result.log
+    with pytest.raises(spice.SpiceError, match="printed no value for f0_high_mhz"):
+        spice.parse_values(result.log, ["f0_high_mhz"])
+    assert simulated_codes(result.log) == [1]
+
+
 def test_band_pass_edges_outside_the_sweep_fail(tmp_path):
     with pytest.raises(spice.SpiceError, match="band-pass -3 dB points of IS code 1 lie outside the sweep"):
         run(tmp_path, "tune", judged("tune"), gm_step=0.01e-6)

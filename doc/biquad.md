@@ -73,7 +73,7 @@ Every bench includes `benches/biquad_dut.spice`, which places the block from its
 
 | Bench | Prints | Rows |
 |---|---|---|
-| `tune` | `f0_low_mhz` and `f0_high_mhz`, f0 at the lowest and highest code | `tuning_low`, `tuning_high` |
+| `tune` | `f0_low_mhz` and `f0_high_mhz`, f0 at the lowest and highest code, the latter only where code 31 powers up quiet (`pp_up31_cmax_ua`) | `tuning_low`, `tuning_high` |
 | `ac` | `code_1mhz`, `f0_mhz` and `q` (f0 over the band-pass bandwidth) at the 1 MHz setting, `q_lp` from the low-pass peaking, each response at five multiples of f0, and `ap_ripple_db` up to 2 f0 | `q_1mhz`, `ap_ripple`, `biquad_code_1mhz`, `biquad_f0_1mhz`, `biquad_q_lp` |
 | `supply` | `code_1mhz` and `idd_ua` at the 1 MHz setting, `code_2mhz` and `idd_2mhz_ua` at the lowest code that reaches 2 MHz | `supply_current`, `supply_current_2mhz`, `biquad_code_2mhz` |
 | `thd` | `lp_thd_db` at the 1 MHz setting and `lp_thd_low_db` at the lowest code that reaches 0.5 MHz, 5 uA peak at f0 / 10 | `lp_thd`, `lp_thd_low` |
@@ -85,11 +85,11 @@ Every bench includes `benches/biquad_dut.spice`, which places the block from its
 
 The `startup` bench reads the bias through replicas. A unit tail and a follower IB unit of each cell take their gates from the cells' own lines and sit at the tail drain and f-node levels. The supply events are a slow ramp followed by a short dip to 0 V, and then a fast ramp from 0 V. `benches/startup_read.spice` reads the replicas and the z and f levels where the supply has been flat for a while, and keeps the worst. The code step goes from 15 to 16 with a DC input of the input peak, and `code_step_periods` counts the periods of f0 at code 16 until the low-pass output stays within 1 % of its final value.
 
-The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 20 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps.
+The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 20 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps. The `tune` bench runs the power-up at code 31 with `cin_max` through the same include, and prints `f0_high_mhz` only when that case stays within the bound of the `quiet` row, so that a tuning range is never claimed at a code that oscillates.
 
 The bench is meant to run on the extracted cells. For plain ngspice runs, `make` extracts each cell with `signoff extract` into `build/extracted/`, and `python -m ophel_sizer.pexblock` writes `build/spice/biquad_pex.spice`, the block netlist renamed `biquad_pex` over the extracted cells renamed `cfta1_pex` and `cfta2_pex`, which `benches/biquad_pex_dut.spice` places on the same rig. Sign-off refuses such a deck, because it only counts a bench whose deck places one of its own cells by name. The sign-off bench is therefore a command, `python -m ophel_sizer.signoffbench benches/quiet.sp`, which replaces the deck's DUT include by sign-off's corner header and netlist and the schematic DUT without its kit and cell includes. A command bench that names `cfta1`, `cfta2` and `biquad` is given the two cells as extracted, ahead of the schematic copies that come with the block, and ngspice keeps the first definition of a subcircuit. The block's own devices stay schematic until it has a layout.
 
-Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` and `lp_pp_ua` when no code reaches 2 MHz), and the row that needs it is then reported as not measured.
+Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` and `lp_pp_ua` when no code reaches 2 MHz, `f0_high_mhz` when code 31 does not power up quiet), and the row that needs it is then reported as not measured.
 
 `tests/test_biquad_block.py` runs `ac` and `startup` on the schematic netlists at tt. It compares the five responses with the equations at the chosen code, Q with the prediction, and the replica tail current with the record's unit current, and it checks that a biquad built without `MSI` and `MSC` fails the start-up bound.
 
