@@ -1,9 +1,9 @@
 * LOW-PASS SWING WITHOUT INPUT, case $quiet_name at IS code $quiet_code
 * A power-up ramps the supply from 0 V to vdd in 1 us, with the code static from the start and no
 * initial condition. Where quiet_from is set, the code steps from it at 2 us instead, with the
-* supply flat, from the operating point. The swing is the peak-to-peak of i(vlp) from 50 us to
-* 61 us after the event, printed as pp_NAME_ua and kept in quiet_pp_ua, with the largest
-* of the run in quiet_worst_ua.
+* supply flat, from the operating point. Every output is held at the block's own vcm. The swing
+* is the peak-to-peak of i(vlp) from 50 us to 61 us after the event, printed as pp_NAME_ua and
+* kept in quiet_pp_ua, with the largest of the run in quiet_worst_ua.
 setplot const
 if $?quiet_from
   alter @vdd[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
@@ -17,6 +17,11 @@ end
 let quiet_start = quiet_event + 50e-6
 let quiet_stop = quiet_event + 61e-6
 
+* The outputs are held at the block's own vcm for these runs, and at the record's level again after.
+foreach output vlp vbp vhp vbr vap
+  alter $output dc = $&block_vcm_level
+end
+
 * Trapezoidal integration rings on the source currents where the time step changes, which would
 * read as a swing. Only i(vlp) is saved, because an oscillating run takes many steps, and noinit
 * keeps the initial solution of every node out of the log.
@@ -28,6 +33,10 @@ set quiet_plot = $curplot
 meas tran quiet_max max i(vlp) from=$&quiet_start to=$&quiet_stop
 meas tran quiet_min min i(vlp) from=$&quiet_start to=$&quiet_stop
 let quiet_swing = (quiet_max - quiet_min) * 1e6
+
+foreach output vlp vbp vhp vbr vap
+  alter $output dc = $&held_level
+end
 
 * RESULT in the const plot, and the transient dropped
 setplot const

@@ -20,9 +20,8 @@ bc3 c3 0 V = {vdd_level} * (floor(V(code) / 8) - 2 * floor(V(code) / 16))
 bc4 c4 0 V = {vdd_level} * (floor(V(code) / 16) - 2 * floor(V(code) / 32))
 
 * NORMAL STATE
-* The loop also has a DC state with a starved follower (z2 at 0 V and f2 near ground at ss,
-* code 21), which the operating point can find at high codes. These guesses, the levels of the
-* block's own vcm and vref taps, lead it to the normal state; the startup bench looks for the other.
+* Starting guesses at the levels of the block's own vcm and vref taps, so that the operating point
+* of a high code does not begin from the far corners of the loop's nodes.
 .nodeset v(xdut.z1)={vref_fraction * vdd_level} v(xdut.z2)={vref_fraction * vdd_level}
 .nodeset v(xdut.f1)={vcm_fraction * vdd_level} v(in)={vcm_fraction * vdd_level}
 
@@ -36,3 +35,5 @@ vbp bp 0 {vcm_level}
 vhp hp 0 {vcm_level}
 vbr br 0 {vcm_level}
 vap ap 0 {vcm_level}
+.csparam held_level={vcm_level}
+.csparam block_vcm_level={vcm_fraction * vdd_level}

@@ -73,7 +73,37 @@ def test_capacitors_are_the_record_plates(block):
         plates = rec["capacitors"][f"{name}_plates"]
         drawn = [d for d in block["devices"] if d["model"] == biquad.MIM and d["pins"]["c0"] == node]
         assert len(drawn) == plates["count"]
-        assert {(d["w"], d["l"], d["pins"]["c1"]) for d in drawn} == {(plates["side_um"], plates["side_um"], "vss")}
+        assert {(d["w"], d["l"], d["pins"]["c1"]) for d in drawn} == {(plates["side_um"], plates["side_um"],
+                                                                        f"{name}b")}
+
+
+def test_lead_resistors_sit_under_the_plates_and_their_switches_follow_the_lead_bit(block):
+    lead = record()["capacitors"]["lead"]
+    devices = {d["name"]: d for d in block["devices"]}
+    bit = f"is_code[{lead['bit']}]"
+    assert devices["MLIN"]["pins"]["g"] == devices["MLIP"]["pins"]["g"] == bit
+    assert devices["MLIN"]["pins"]["d"] == devices["MLIP"]["pins"]["d"] == "lead_off"
+    for index in ("1", "2"):
+        resistor, switch = devices[f"RC{index}"], devices[f"MLS{index}"]
+        assert {resistor["pins"]["p"], resistor["pins"]["n"]} == {f"c{index}b", "vss"}
+        assert resistor["l"] == lead["resistor"]["l"]
+        assert (switch["pins"]["d"], switch["pins"]["g"], switch["pins"]["s"]) == (f"c{index}b", "lead_off", "vss")
+
+
+def test_record_without_a_lead_network_puts_the_plates_on_vss():
+    changed = record()
+    del changed["capacitors"]["lead"]
+    devices = biquad.build(changed)["devices"]
+    assert {d["pins"]["c1"] for d in devices if d["model"] == biquad.MIM} == {"vss"}
+    assert not [d for d in devices if d["name"].startswith(("RC", "MLS", "MLI"))]
+
+
+@pytest.mark.parametrize("bit", [5, -1, 2.0])
+def test_lead_bit_outside_the_code_fails(bit):
+    changed = record()
+    changed["capacitors"]["lead"]["bit"] = bit
+    with pytest.raises(RecordError, match=r"capacitors\.lead\.bit"):
+        biquad.build(changed)
 
 
 def divider_fraction(block, tap):

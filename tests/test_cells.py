@@ -56,7 +56,9 @@ def test_each_output_has_one_source_and_one_sink(name):
     cell = cells.build(record(), name)
     outputs = [out for out, _ in record()["cells"][name]["outputs"]] + record()["cells"][name]["zc"] + ["z"]
     for out in outputs:
-        drains = [d for d in cell["devices"] if cellnet.is_mos(d) and d["pins"]["d"] == out]
+        # the park gate holds z, and the follower's clamp copies sink from z and every zc
+        drains = [d for d in cell["devices"] if cellnet.is_mos(d) and d["pins"]["d"] == out
+                  and not d["name"].startswith("MCLO_")]
         kinds = sorted("p" if "pfet" in d["model"] else "n" for d in drains)
         assert kinds == ["n", "p"] or (out == "z" and kinds == ["n", "n", "p", "p"]), (out, kinds)
 
@@ -381,3 +383,66 @@ def test_output_named_after_an_inner_net_is_refused(path, name):
         cell["zc"][0] = name
     with pytest.raises(cells.RecordError, match=f"{path}\\[0\\]: '{name}' is not"):
         cells.check_record(broken, "rec.json")
+
+
+# FOLLOWER ADDITIONS
+
+@pytest.mark.parametrize("name", ["cfta1", "cfta2"])
+def test_amplifier_tail_units_sit_on_the_code_groups(name):
+    cell = cells.build(record(), name)
+    extra = [d for d in cell["devices"] if d["name"].startswith("MATC")]
+    assert Counter(d["pins"]["g"] for d in extra) == {
+        f"tg{k}": units for k, units in enumerate(record()["follower"]["amp"]["code_tail_units"]) if units}
+    assert {(d["pins"]["d"], d["pins"]["s"]) for d in extra} == {("at", "vss")}
+
+
+@pytest.mark.parametrize("value", [[0, 1, 2, 4], [0, 1, 2, 4, -8], [0, 1, 2, 4, 8.0], "8"])
+def test_code_tail_units_other_than_five_whole_numbers_fail(value):
+    changed = record()
+    changed["follower"]["amp"]["code_tail_units"] = value
+    with pytest.raises(cells.RecordError, match=r"follower\.amp\.code_tail_units"):
+        cells.build(changed, "cfta1")
+
+
+@pytest.mark.parametrize("name, copies", [("cfta1", ["z"]), ("cfta2", ["z", "zc_hp", "zc_br", "zc_ap"])])
+def test_clamp_feeds_f_and_takes_its_current_from_z_and_every_zc(name, copies):
+    devices = {d["name"]: d for d in cells.build(record(), name)["devices"]}
+    clamp = devices["MCL"]["pins"]
+    assert (clamp["g"], clamp["s"], clamp["d"]) == ("vcm", "f", "cls")
+    assert devices["MCLP"]["pins"]["g"] == devices["MCLP"]["pins"]["d"] == "cls"
+    assert (devices["MCLQ"]["pins"]["g"], devices["MCLQ"]["pins"]["d"]) == ("cls", "cln")
+    assert devices["MCLN"]["pins"]["g"] == devices["MCLN"]["pins"]["d"] == "cln"
+    sinks = sorted(d["pins"]["d"] for n, d in devices.items() if n.startswith("MCLO_"))
+    assert sinks == sorted(copies)
+    assert all(devices[f"MCLO_{out}"]["pins"]["g"] == "cln" for out in copies)
+
+
+def test_floor_is_a_replica_of_the_input_device_on_g():
+    rec = record()
+    devices = {d["name"]: d for d in cells.build(rec, "cfta2")["devices"]}
+    size = rec["follower"]["input"]
+    diodes = [n for n in devices if n.startswith("MGR1_")]
+    assert len(diodes) == rec["follower"]["floor_diodes"] > 1
+    for name in diodes + ["MGR2", "MGF"]:
+        assert (devices[name]["w"], devices[name]["l"]) == (size["w"], size["l"])
+    assert (devices["MGF"]["pins"]["g"], devices["MGF"]["pins"]["s"]) == ("gfb", "g")
+    assert all(devices[n]["pins"]["d"] == devices[n]["pins"]["g"] == "gfr" for n in diodes)
+    assert devices["MGR2"]["pins"]["s"] == "gfr"
+    assert len([n for n in devices if n.startswith("MGB")]) == rec["follower"]["floor_units"]
+
+
+def test_floor_without_its_diode_count_is_refused():
+    changed = record()
+    del changed["follower"]["floor_diodes"]
+    with pytest.raises(cells.RecordError, match="floor_diodes"):
+        cells.build(changed, "cfta2")
+
+
+def test_record_without_the_follower_additions_builds_the_plain_follower():
+    changed = record()
+    for key in ("clamp", "floor_units", "floor_diodes"):
+        del changed["follower"][key]
+    del changed["follower"]["amp"]["code_tail_units"]
+    cell = cells.build(changed, "cfta2")
+    assert not [d for d in cell["devices"] if d["name"].startswith(("MATC", "MCL", "MG"))]
+    assert "nfollow" not in [row["name"] for row in cell["rows"]]

@@ -357,7 +357,7 @@ def test_replicas_watch_a_group_that_is_on():
 def note_figures():
     """The compensation figures that the ZC-CFTA cells note states."""
     text = (ROOT / "doc" / "cfta.md").read_text()
-    rz = re.search(r"Rz \(xhigh_po, ([\d.]+) kohm at tt\)", text)
+    rz = re.search(r"Rz \(res_high_po, ([\d.]+) kohm at tt\)", text)
     cc = re.search(r"MOS capacitor of ([\d.]+) pF at its operating point", text)
     assert rz and cc, "doc/cfta.md no longer states Rz and the compensation capacitor"
     return {"rz_kohm": float(rz.group(1)), "cc_pf": float(cc.group(1))}

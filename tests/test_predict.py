@@ -1,5 +1,6 @@
 """Prediction formulas against hand calculations, and against the simulated figures of the first cut."""
 
+import copy
 import json
 import math
 from pathlib import Path
@@ -139,11 +140,15 @@ def test_supply_of_the_record_by_hand():
     ibias = rec["bias"]["ibias_ua"] * 1e-6
     code = rec["transconductor"]["code_1mhz"]
     side = code * unit_a
+    # the amplifier tail: four fixed units and those of the code's groups (code 8: the group of 8, 4 units),
+    # and one unit into the floor's replica stack
+    assert code == 8
+    amp = (4 + 4 + 1) * unit_a
     # cfta1: bias lines ibias + 3 units; follower IB, amp tail, one feeder and one copy;
     # transconductor: two loads at a side current each, four PMOS copies and three NMOS diode feeders
-    cfta1 = ibias + 3 * unit_a + (ib + 4 * unit_a + ib + ib) + (2 * side + 7 * side)
+    cfta1 = ibias + 3 * unit_a + (ib + amp + ib + ib) + (2 * side + 7 * side)
     # cfta2: two feeders and four copies; four PMOS copies and two NMOS diode feeders
-    cfta2 = ibias + 3 * unit_a + (ib + 4 * unit_a + 2 * ib + 4 * ib) + (2 * side + 6 * side)
+    cfta2 = ibias + 3 * unit_a + (ib + amp + 2 * ib + 4 * ib) + (2 * side + 6 * side)
     blocks = predict.supply(rec, code)
     cells_total = sum(v for k, v in blocks.items() if k.startswith("cfta"))
     assert cells_total == pytest.approx(cfta1 + cfta2, rel=1e-12)
@@ -312,3 +317,39 @@ def test_allocation_without_a_1mhz_code_fails():
     rec["capacitors"]["c2"] *= 40
     with pytest.raises(predict.PredictError, match="no IS code reaches 1 MHz at tt"):
         predict.allocation(rec, BUILT)
+
+
+@pytest.mark.parametrize("code, units", [(1, 4), (2, 5), (8, 8), (10, 9), (16, 12), (31, 19)])
+def test_amplifier_tail_units_by_hand(code, units):
+    assert predict.amp_tail_units(record(), code) == units
+
+
+def test_amplifier_tail_without_code_units_is_the_fixed_tail():
+    rec = record()
+    del rec["follower"]["amp"]["code_tail_units"]
+    assert predict.amp_tail_units(rec, 31) == rec["follower"]["amp"]["tail_units"]
+
+
+@pytest.mark.parametrize("code, active", [(15, False), (16, True), (31, True)])
+def test_lead_zero_only_where_the_lead_bit_is_set(code, active):
+    rec = record()
+    found = predict.lead_zero(rec, "cfta1", code, "tt", BUILT)
+    if not active:
+        assert found is None
+        return
+    # 1 / (R C) with R from the table's sheet and end resistance and C the drawn plates at tt
+    resistor = predict.passives("tt", BUILT)["res_high_po_0p35"]
+    ohms = resistor["ohm_per_um"] * rec["capacitors"]["lead"]["resistor"]["l"] + resistor["end_ohm"]
+    assert found == pytest.approx(1 / (ohms * rec["capacitors"]["c1"]), rel=1e-9)
+    assert 1.0e3 < ohms < 2.5e3
+
+
+def test_lead_lowers_the_q_at_a_code_of_the_lead_bit():
+    rec = record()
+    without = copy.deepcopy(rec)
+    del without["capacitors"]["lead"]
+    with_lead = predict.response(rec, 24, "tt", BUILT)["q"]
+    plain = predict.response(without, 24, "tt", BUILT)["q"]
+    assert with_lead < 0.95 * plain
+    assert predict.response(rec, 8, "tt", BUILT)["q"] == pytest.approx(
+        predict.response(without, 8, "tt", BUILT)["q"], rel=1e-12)

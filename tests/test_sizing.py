@@ -263,9 +263,38 @@ def test_budget_just_below_the_need_names_the_shortfall_and_the_largest_consumer
     lines = sizing.budget_step(record(), worst_supply - 0.1e-6, BUILT).lines
     assert lines[0].startswith("at the 1 MHz setting of ss, code 10,")
     assert lines[-1] == ("over it by 0.10 uA; the largest consumers are cfta1 transconductor 78.75 uA, "
-                         "cfta2 transconductor 70.00 uA, cfta2 follower 28.00 uA")
+                         "cfta2 transconductor 70.00 uA, cfta2 follower 33.25 uA")
 
 
 def test_budget_just_above_the_need_is_met(worst_supply):
     lines = sizing.budget_step(record(), worst_supply + 0.1e-6, BUILT).lines
     assert lines[-1].startswith("total ") and "over it" not in " ".join(lines)
+
+
+# LEAD RESISTOR
+
+def targets():
+    return sizing.Targets(f0_hz=1e6, q=1.0, range_hz=(0.5e6, 2e6), idd_a=200e-6, input_peak_a=5e-6)
+
+
+def lead_of(c_farad):
+    rec = record()
+    rec["capacitors"]["c1"] = rec["capacitors"]["c2"] = c_farad
+    return sizing.lead_step(rec, targets(), built_folder(), sizing.Step("lead")), rec
+
+
+def test_lead_resistor_takes_the_least_length_where_the_lead_needs_less():
+    # tan(10 deg) / (2 pi 2.2 MHz 9.43 pF) is about 1.35 kohm, below the 0.51 um resistor
+    lead, _ = lead_of(record()["capacitors"]["c1"])
+    assert lead["resistor"] == {"model": "res_high_po_0p35", "l": 0.51}
+    assert lead["bit"] == 4
+
+
+@pytest.mark.parametrize("c_farad", [3e-12, 2e-12])
+def test_lead_resistor_from_the_lead_equation_above_the_least_length(c_farad):
+    lead, _ = lead_of(c_farad)
+    resistor = predict.passives("tt", built_folder())["res_high_po_0p35"]
+    needed = math.tan(math.radians(sizing.LEAD_DEG)) / (2 * math.pi * 2.2e6 * c_farad)
+    drawn = resistor["ohm_per_um"] * lead["resistor"]["l"] + resistor["end_ohm"]
+    # rounded up to the 0.01 um grid, so at most one step above the equation's resistance
+    assert needed <= drawn <= needed + resistor["ohm_per_um"] * 0.01 + 1e-6

@@ -10,7 +10,7 @@ from ophel_sizer import cellnet, cells
 # Every MOS device of a cell must match exactly one pattern below, so that a device added to
 # the cells is refused here until it has been given a role.
 SIGNAL = {
-    "error amplifier": r"MAP[12]|MAT\d+|MAL[12]",
+    "error amplifier": r"MAP[12]|MAT\d+|MATC(?P<code_tail>\d+)_\d+|MAL[12]",
     "input device and IB sources": r"MINC?|MIBC?\d+",
     "feeders, PMOS diodes and copies": r"MFDC?\d+|MPDC?\d+|MPOC?_\w+",
     "z and zc sinks": r"MSN_\w+_\d+|MSNC_\w+",
@@ -20,6 +20,8 @@ SIGNAL = {
 AT_REST = {
     "bias diodes and cascode bias": r"MNB\d+|MNP|MNPC|MPB|MPVN|MNVN|MNVP|MPVP",
     "compensation capacitors": r"MCC\d+|MCF",
+    "anti-starvation clamp, off at the operating point": r"MCL|MCLP|MCLQ|MCLN|MCLO_\w+",
+    "floor of the amplifier output and its bias": r"MGB\d+|MGR1_\d+|MGR2|MGF",
     "code logic, switches and park gate": r"MSW\d+|MSD\d+|MIVN\d+|MIVP\d+|MNRP\d+|MNRN\d+|MZIN|MZIP|MPKN|MPKP",
 }
 
@@ -41,7 +43,8 @@ def role(device, code):
     kind, name, match = found[0]
     if kind == "rest":
         return name
-    group = match.groupdict().get("pair") or match.groupdict().get("tail")
+    groups = match.groupdict()
+    group = groups.get("pair") or groups.get("tail") or groups.get("code_tail")
     if group is not None and not code >> int(group) & 1:
         return "unit of a group that the IS code turns off"
     return "signal"

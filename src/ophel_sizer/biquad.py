@@ -129,12 +129,27 @@ def references(b, record, source):
 
 
 # CAPACITORS
+# The top plates are on the z nodes. Where the record gives a lead network, the bottom plates reach
+# vss through a resistor, which an NMOS switch shorts unless the code's lead bit is set. The
+# resistor gives each integrator a zero that offsets the followers' lag at the top codes, and the
+# switch keeps it out of the lower codes, where it would bend the output shapes.
 
 def capacitors(b, record, source):
+    lead = need(record, "capacitors", source).get("lead")
+    if lead:
+        logic = need(record, "logic", source)
+        bit = cells.code_port(lead["bit"])
+        b.mos("MLIN", logic["n"], "lead_off", bit, "vss")
+        b.mos("MLIP", logic["p"], "lead_off", bit, "vdd")
     for name, node in CAPACITORS.items():
+        index = name[1]
+        bottom = f"c{index}b" if lead else "vss"
         plates = need(record, f"capacitors.{name}_plates", source)
         for i in range(plates["count"]):
-            b.mim(f"C{name[1]}_{i}", plates["side_um"], node, "vss")
+            b.mim(f"C{index}_{i}", plates["side_um"], node, bottom)
+        if lead:
+            b.res(f"RC{index}", lead["resistor"], bottom, "vss")
+            b.mos(f"MLS{index}", lead["switch"], bottom, "lead_off", "vss")
 
 
 # BLOCK

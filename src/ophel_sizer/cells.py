@@ -238,6 +238,22 @@ def plates(value, path, problems):
     walk(value, {"side_um": length, "count": units}, path, problems)
 
 
+def code_bit(value, path, problems):
+    if not is_whole(value) or not 0 <= value < CODE_BITS:
+        problems.append(f"{path}: {value!r} is not an IS code bit between 0 and {CODE_BITS - 1}")
+
+
+@optional
+def code_units(value, path, problems):
+    units(value, path, problems)
+
+
+@optional
+def code_tail(value, path, problems):
+    if not isinstance(value, list) or len(value) != CODE_BITS or not all(is_whole(v) and v >= 0 for v in value):
+        problems.append(f"{path}: {value!r} is not a list of {CODE_BITS} whole numbers of units, one for each IS code bit")
+
+
 def optional_table(shape):
     def check(value, path, problems):
         walk(value, shape, path, problems)
@@ -251,7 +267,9 @@ RECORD_FIELDS = {
     "targets": optional_table({"f0_hz": positive("Hz"), "q": positive("Q"), "range_hz": frequency_pair,
                                "idd_a": positive("A"), "input_peak_a": positive("A"), "k": units}),
     "capacitors": optional_table({"c1": positive("F"), "c2": positive("F"), "c1_plates": plates,
-                                  "c2_plates": plates}),
+                                  "c2_plates": plates,
+                                  "lead": optional_table({"resistor": size("resistor"), "switch": size("nfet"),
+                                                          "bit": code_bit})}),
     "levels": {"vcm": level, "vref": level, "cin_max_pf": positive("pF")},
     "ports": {name: direction for name in FIXED_PORTS + ("is_code",)},
     "bias": {
@@ -275,8 +293,11 @@ RECORD_FIELDS = {
         "mirror_p_cascode": size("pfet"),
         "sink_cascode": size("nfet"),
         "copies_per_diode": units,
-        "amp": {"tail_units": units, "pair": size("nfet"), "load": size("pfet")},
+        "amp": {"tail_units": units, "code_tail_units": code_tail, "pair": size("nfet"), "load": size("pfet")},
         "compensation": {"cc": size("nfet", count=units), "cf": size("nfet"), "rz": size("resistor")},
+        "clamp": optional_table({"device": size("nfet"), "mirror_p": size("pfet"), "mirror_n": size("nfet")}),
+        "floor_units": code_units,
+        "floor_diodes": code_units,
     },
     "transconductor": {
         "groups": binary_groups,
@@ -361,15 +382,35 @@ def follower(b, record, source, zc_outputs):
 
     unit_n = field(record, "bias.unit_n", source)
     unit_p = field(record, "bias.unit_p", source)
-    n_row, p_row, m_row, pm_row = "ncf", "pcf", "nmirror", "pmirror"
+    n_row, p_row, m_row, pm_row, x_row = "ncf", "pcf", "nmirror", "pmirror", "nfollow"
 
     # error amplifier
     b.mos("MAP1", f_("amp.pair"), "ad", "f", "at", n_row)
     b.mos("MAP2", f_("amp.pair"), "g", "vcm", "at", n_row)
     for i in range(f_("amp.tail_units")):
         b.mos(f"MAT{i}", unit_n, "at", "ibias", "vss", n_row)
+
+    # tail units on the code's tail gates, so the loop's bandwidth and slew rate follow f0
+    for k, count in enumerate(field(record, "follower.amp", source).get("code_tail_units", [])):
+        for i in range(count):
+            b.mos(f"MATC{k}_{i}", unit_n, "at", f"tg{k}", "vss", x_row)
     b.mos("MAL1", f_("amp.load"), "ad", "ad", "vdd", p_row)
     b.mos("MAL2", f_("amp.load"), "g", "ad", "vdd", p_row)
+
+    # floor of the amplifier output
+    # MGF holds g at about the gate voltage of MIN at the floor current over the floor_diodes
+    # devices of MGR1, so that g never falls far below its working range while the clamp feeds f.
+    # Once it had fallen to ground, the amplifier slewed g back up too slowly at the top codes, and
+    # f swung between the rails. The parallel diodes keep the floor below g at the operating point,
+    # where MGF would otherwise load g and lower the loop gain.
+    floor_units = field(record, "follower", source).get("floor_units")
+    if floor_units:
+        for i in range(floor_units):
+            b.mos(f"MGB{i}", unit_p, "gfb", "pbias", "vdd", p_row)
+        b.mos("MGR2", f_("input"), "gfb", "gfb", "gfr", x_row)
+        for i in range(f_("floor_diodes")):
+            b.mos(f"MGR1_{i}", f_("input"), "gfr", "gfr", "vss", x_row)
+        b.mos("MGF", f_("input"), "vdd", "gfb", "g", x_row)
 
     # compensation
     b.res("RZ", f_("compensation.rz"), "g", "gc", "res")
@@ -400,6 +441,19 @@ def follower(b, record, source, zc_outputs):
             for i in range(ib_units):
                 b.mos(f"MSN_{out}_{i}", unit_n, f"sn_{out}", "ibias", "vss", m_row)
             b.mos(f"MSNC_{out}", f_("sink_cascode"), out, "vcn", f"sn_{out}", m_row)
+
+    # anti-starvation clamp
+    # Once the x outputs pull more than IB out of f, MCL sources the rest from vdd with f about a
+    # threshold below vcm, and its NMOS copies take the same current out of z and every zc. The
+    # follower then cannot starve and keeps its gain, and at the operating point the clamp is off.
+    clamp = field(record, "follower", source).get("clamp")
+    if clamp:
+        b.mos("MCL", clamp["device"], "cls", "vcm", "f", x_row)
+        b.mos("MCLP", clamp["mirror_p"], "cls", "cls", "vdd", p_row)
+        b.mos("MCLQ", clamp["mirror_p"], "cln", "cls", "vdd", p_row)
+        b.mos("MCLN", clamp["mirror_n"], "cln", "cln", "vss", x_row)
+        for out in outputs:
+            b.mos(f"MCLO_{out}", clamp["mirror_n"], out, "cln", "vss", m_row)
 
 
 # TRANSCONDUCTOR
@@ -525,6 +579,10 @@ def build(record, name, source="<record>"):
     for r in range(len(pair_rows)):
         b.row(f"pair{r}", "nmos")
     b.row("nlogic", "nmos")
+    # the code's amplifier tail units, the floor and the NMOS side of the clamp
+    follower_ = field(record, "follower", source)
+    if any(follower_["amp"].get("code_tail_units", [])) or follower_.get("floor_units") or follower_.get("clamp"):
+        b.row("nfollow", "nmos")
     b.row("nmirror", "nmos")
     b.row("ncf", "nmos")
     b.row("pmirror", "pmos")

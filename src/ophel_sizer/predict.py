@@ -596,22 +596,48 @@ def mim_ratio(corner, folder=None):
     return mim_capacitance(side, 1, corner, folder) / mim_capacitance(side, 1, "tt", folder)
 
 
+def lead_zero(record, name, code, corner, folder=None):
+    """The zero (rad/s) that the lead resistor under a cell's MIM plates gives its integrator at a code,
+    or None where the record has no lead network or the code leaves its switch closed.
+
+    The z voltage is the current times R + 1/(sC), so the zero acts on every path from z, as a
+    factor 1 + s/wz on the cell's Gm.
+    """
+    lead = record["capacitors"].get("lead")
+    if not lead or not code >> lead["bit"] & 1:
+        return None
+    drawn = record["capacitors"][f"c{name[-1]}"] * mim_ratio(corner, folder)
+    return 1 / (resistance(lead["resistor"], corner, folder) * drawn)
+
+
 def response(record, code, corner, folder=None, poles=True):
     gms = gm_pair(record, code, corner, folder)
     c1 = total_capacitance(record, "cfta1", code, corner, folder)
     c2 = total_capacitance(record, "cfta2", code, corner, folder)
     gains, follows = {}, {}
-    if poles:
-        for name in ("cfta1", "cfta2"):
-            cell = view(record, name)
+    for name in ("cfta1", "cfta2"):
+        cell = view(record, name)
+        wz = lead_zero(record, name, code, corner, folder)
+        lead = (lambda s, wz=wz: 1 + s / wz) if wz else (lambda s: 1)
+        if poles:
             p, n = bota_poles(record, cell, code, corner, folder)
-            gains[name] = (lambda s, p=p, n=n: bota_gain(s, p, n))
+            gains[name] = (lambda s, p=p, n=n, lead=lead: bota_gain(s, p, n) * lead(s))
             fp = follower_pole(record, cell, corner, folder)
             follows[name] = (lambda s, fp=fp: 1 / (1 + s / fp))
+        elif wz:
+            gains[name] = lead
     figures = response_figures(gms["cfta1"], gms["cfta2"], c1, c2, gains.get("cfta1"), gains.get("cfta2"),
                                follows.get("cfta1"), follows.get("cfta2"))
     figures.update({"gm1_s": gms["cfta1"], "gm2_s": gms["cfta2"], "c1_f": c1, "c2_f": c2})
     return figures
+
+
+def amp_tail_units(record, code):
+    """Tail units of a follower's error amplifier at a code: the fixed ones and those on the tail
+    gates of the groups that the code turns on."""
+    amp = record["follower"]["amp"]
+    extra = amp.get("code_tail_units", [])
+    return amp["tail_units"] + sum(units for k, units in enumerate(extra) if code >> k & 1)
 
 
 def supply(record, code, corner="tt", folder=None):
@@ -628,7 +654,8 @@ def supply(record, code, corner="tt", folder=None):
         side = cell.units(code) * unit
         branches = len(cell.outputs) + sum(len(cell.nmos_diodes(s)) for s in "ab")
         blocks[f"{name} bias lines"] = ibias + 3 * unit
-        blocks[f"{name} follower"] = ib + f_["amp"]["tail_units"] * unit + (feeders + copies) * ib
+        floor = f_.get("floor_units", 0) * unit
+        blocks[f"{name} follower"] = ib + amp_tail_units(record, code) * unit + floor + (feeders + copies) * ib
         blocks[f"{name} transconductor"] = 2 * side + branches * side
     reference = record["bias"].get("reference")
     if reference:

@@ -41,6 +41,7 @@ DIVIDER_SEGMENTS = 16  # equal res_xhigh_po_0p35 segments from vdd to vss, tappe
 DIVIDER_CURRENT = 0.5e-6  # A at tt
 LEVEL_CORNER = "ss_cold"  # vref at the centre of the z1 window here, where the pair's tails bind
 HEADROOM_CORNERS = ("ss", "ss_cold")
+LEAD_DEG = 10.0  # at the top of the range, against the followers' lag at the codes of the lead bit
 
 # Devices that no step of this part sizes. The follower and its compensation are held by the
 # follower loop rows of the cfta bench, and the logic by the kit's minimum sizes for switches.
@@ -59,13 +60,25 @@ FIXED = {
         "mirror_p_cascode": {"model": "pfet_01v8_lvt", "w": 6.0, "l": 0.5},
         "sink_cascode": {"model": "nfet_01v8", "w": 2.0, "l": 0.5},
         "copies_per_diode": 2,
-        "amp": {"tail_units": 4, "pair": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.5},
+        # One more tail unit for every two code units, on the tail gates of the code's groups, so
+        # that the loop's bandwidth and slew rate follow f0. With the fixed tail alone the
+        # followers slewed at the top codes, and the biquad powered up into a relaxation cycle.
+        "amp": {"tail_units": 4, "code_tail_units": [0, 1, 2, 4, 8],
+                "pair": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.5},
                 "load": {"model": "pfet_01v8_lvt", "w": 4.0, "l": 0.5}},
         "compensation": {"cc": {"model": "nfet_01v8", "w": 10.0, "l": 6.0, "count": 6},
                          "cf": {"model": "nfet_01v8", "w": 2.0, "l": 6.0},
                          # 16 kohm of res_high_po: the kit's res_xhigh_po body model turns negative
                          # above about 7 V per um of length, and a supply dip drove the short one there
                          "rz": {"model": "res_high_po_0p35", "l": 15.12}},
+        # one bias unit into the replica stack of the amplifier output's floor, over four input
+        # devices in parallel, so the floor lies at the gate voltage of a quarter unit
+        "floor_units": 1,
+        "floor_diodes": 4,
+        # sources what the x outputs pull out of f beyond IB, up to two full side currents at code 31
+        "clamp": {"device": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.5},
+                  "mirror_p": {"model": "pfet_01v8_lvt", "w": 4.0, "l": 0.5},
+                  "mirror_n": {"model": "nfet_01v8", "w": 4.0, "l": 1.0}},
     },
     "transconductor": {
         "groups": [1, 2, 4, 8, 16],
@@ -75,6 +88,9 @@ FIXED = {
         "units_per_pair_row": 8,
         "units_per_tail_row": 16,
     },
+    # Resistor under the MIM plates, in circuit at the codes of the top bit, and the switch that
+    # shorts it below them (about 50 ohm).
+    "lead": {"switch": {"model": "nfet_01v8", "w": 10.0, "l": 0.15}, "bit": 4},
     "logic": {"n": {"model": "nfet_01v8", "w": 0.84, "l": 0.15}, "p": {"model": "pfet_01v8_lvt", "w": 1.68, "l": 0.35},
               "park_n": {"model": "nfet_01v8", "w": 2.0, "l": 0.15},
               "park_p": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35}},
@@ -443,6 +459,25 @@ def divider_step(record, folder, step):
             "vref_tap": vref_tap}
 
 
+def lead_step(record, targets, folder, step):
+    """res_high_po_0p35 under the MIM plates: R C w = tan(LEAD_DEG) at the top of the range, with the
+    mean of C1 and C2, and no shorter than the kit draws."""
+    top = targets.range_hz[1] * RANGE_MARGIN
+    caps = record["capacitors"]
+    c = (caps["c1"] + caps["c2"]) / 2
+    ohms = math.tan(math.radians(LEAD_DEG)) / (2 * math.pi * top * c)
+    resistor = predict.passives("tt", folder)["res_high_po_0p35"]
+    least = cells.cellnet.MODELS[cells.PREFIX + "res_high_po_0p35"][2]
+    l = round(max(least, math.ceil(round((ohms - resistor["end_ohm"]) / resistor["ohm_per_um"] / 0.01, 6)) * 0.01), 2)
+    drawn = resistor["ohm_per_um"] * l + resistor["end_ohm"]
+    lead = math.degrees(math.atan(2 * math.pi * top * drawn * c))
+    bit = FIXED["lead"]["bit"]
+    step.say(f"lead of {LEAD_DEG:g} deg at {top / 1e6:g} MHz on {c * 1e12:.3f} pF: R = {ohms / 1e3:.2f} kohm, "
+             f"res_high_po_0p35 L {l:g} um ({drawn / 1e3:.2f} kohm, {lead:.1f} deg), in circuit from code "
+             f"{2 ** bit} up")
+    return {"resistor": {"model": "res_high_po_0p35", "l": l}, "switch": FIXED["lead"]["switch"], "bit": bit}
+
+
 def paper_point(f0, is_a, c, folder=None):
     """Feasibility of a plain pair (no degeneration) at IS split over its two sides: the gm/ID it needs
     against the largest gm/ID that the tables give for either NMOS device at any corner."""
@@ -530,6 +565,10 @@ def size(targets, folder=None, command=None, log=None):
         choices["capacitors"] = {key: found[key] for key in ("c1", "c2", "c1_plates", "c2_plates")}
         record = assemble(targets, choices)
 
+        lead = Step("lead resistor")
+        choices["capacitors"]["lead"] = lead_step(record, targets, folder, lead)
+        record = assemble(targets, choices)
+
         coverage = Step("tuning range")
         ratios = {}
         for corner in predict.CORNERS:
@@ -561,7 +600,7 @@ def size(targets, folder=None, command=None, log=None):
         record = assemble(targets, choices)
 
         budget = budget_step(record, targets.idd_a, folder)
-        steps = [cascode, pair, mirror, caps, coverage, linearity, reference, references, budget]
+        steps = [cascode, pair, mirror, caps, lead, coverage, linearity, reference, references, budget]
         cells.check_record(record)
         return record, steps
     raise SizingError("no IS code covers the tuning range at every corner")

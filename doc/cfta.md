@@ -5,7 +5,11 @@ The biquad uses two ZC-CFTAs: `cfta1` is the lossless integrator and `cfta2` the
 ## Block diagram
 
 - **Current follower.** An NMOS-lvt error amplifier compares f with `vcm` and drives the shared gate g of the cascoded NMOS input device, which sinks IB plus the input current. IB comes from cascoded PMOS sources. Feeder copies of the input device drive wide-swing cascoded PMOS diodes, whose copies source IB plus If into z and each zc, where cascoded NMOS sinks take IB back. The follower is therefore non-inverting: current into f leaves z and zc. `cfta2` has three zc copies (HP, BR, AP) on two diodes, `cfta1` none.
-- **Loop compensation.** Rz (xhigh_po, 16.0 kohm at tt) in series with a MOS capacitor of 2.5 pF at its operating point at g gives the zero, and a small fixed MOS capacitor at f bounds the spread of the f-node pole. Both compensation figures come from `test_compensation_figures_of_the_note` in `tests/test_cfta_bench.py` (the capacitor at the gate voltage of the schematic netlist at tt, and the resistor alone). The loop is stable for a source capacitance at f from 0 up to the record's maximum (`levels.cin_max_pf`), which is the stated maximum at `in`.
+- **Large signals.** The x outputs that feed an f node can carry up to the side current of the code, far more than IB, and three parts keep the follower working when they do.
+  - The amplifier's tail has four fixed bias units and the units of `follower.amp.code_tail_units` on the tail gates of the code's groups (one unit for every two code units), so its bandwidth and slew rate follow f0.
+  - A floor holds g at about the gate voltage that the input device needs for a quarter of a bias unit (`MGF`, a follower from the replica stack of `MGR2` over the four parallel diodes `MGR1_*`, fed by one PMOS unit), so g never falls far below its working range. At the operating point the floor lies below g, so `MGF` carries little current and loads g little.
+  - A clamp (`MCL`, nfet_01v8_lvt with its gate on `vcm` and its source on f) sources what the x outputs pull out of f beyond IB, with f about a threshold below `vcm`. NMOS copies of its current (`MCLO_*`, through `MCLP`, `MCLQ` and `MCLN`) take the same current out of z and every zc, so the follower keeps its gain and cannot starve. At the operating point the clamp is off.
+- **Loop compensation.** Rz (res_high_po, 16.0 kohm at tt) in series with a MOS capacitor of 2.5 pF at its operating point at g gives the zero, and a small fixed MOS capacitor at f bounds the spread of the f-node pole. Both compensation figures come from `test_compensation_figures_of_the_note` in `tests/test_cfta_bench.py` (the capacitor at the gate voltage of the schematic netlist at tt, and the resistor alone). The loop is stable for a source capacitance at f from 0 up to the record's maximum (`levels.cin_max_pf`), which is the stated maximum at `in`.
 - **Transconductor.** 31 units in groups of 1, 2, 4, 8 and 16, switched by `is_code[4:0]`. A unit is an ABBA quad of nfet_01v8_lvt fingers (W 0.42 um, L from the record), one tail source per side, and an xhigh_po degeneration resistor between the two sources, so no DC current flows in the resistor and it costs no headroom. The code switches the tail gates between `ibias` and ground, so there is no series switch in the tail. Code 0 turns every tail off and parks z at `vref` through a transmission gate.
 - **Output mirrors.** The pair drains load wide-swing cascoded PMOS diodes. An x+ output is a PMOS copy of the z side less an NMOS copy of the reference side, and x- the reverse. Every ratio is made of repeated unit devices. The NMOS diodes drive two sinks at most.
 - **Bias.** `ibias` (the record's `bias.ibias_ua` into the cell) sets all NMOS sources through unit devices of the record's `bias.unit_n`. The PMOS bias `pbias` and the cascode gate `vcp` come from diodes fed by one NMOS bias unit each, and `vcn` from a long NMOS diode fed by a copy of the `vcp` diode, so that no bias line waits for `pbias` to start. The sizing tool places both cascode gates inside the cascode window at every corner.
