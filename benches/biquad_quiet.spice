@@ -1,10 +1,17 @@
 * LOW-PASS SWING WITHOUT INPUT, case $quiet_name at IS code $quiet_code
 * A power-up ramps the supply from 0 V to vdd in 1 us, with the code static from the start and no
 * initial condition. Where quiet_from is set, the code steps from it at 2 us instead, with the
-* supply flat, from the operating point. Every output is held at the block's own vcm. The swing
-* is the peak-to-peak of i(vlp) from 50 us to 61 us after the event, printed as pp_NAME_ua and
-* kept in quiet_pp_ua, with the largest of the run in quiet_worst_ua.
+* supply flat, from the operating point. Where quiet_dip is set, the supply also falls to that
+* level at 20 us for 5 us, with edges of 100 ns, and the event is the end of the dip. Every
+* output is held at the block's own vcm. The swing is the peak-to-peak of i(vlp) from 50 us to
+* 61 us after the event, printed as pp_NAME_ua and kept in quiet_pp_ua, with the largest of the
+* run in quiet_worst_ua.
 setplot const
+if $?quiet_dip
+  alter @vdd[pwl] = [ 0 0 1e-6 $&vdd_level 20e-6 $&vdd_level 20.1e-6 $quiet_dip 25.1e-6 $quiet_dip 25.2e-6 $&vdd_level 1 $&vdd_level ]
+  alter @vcode[pwl] = [ 0 $quiet_code 1 $quiet_code ]
+  let quiet_event = 25.2e-6
+else
 if $?quiet_from
   alter @vdd[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
   alter @vcode[pwl] = [ 0 $quiet_from 2e-6 $quiet_from 2.001e-6 $quiet_code 1 $quiet_code ]
@@ -13,6 +20,7 @@ else
   alter @vdd[pwl] = [ 0 0 1e-6 $&vdd_level 1 $&vdd_level ]
   alter @vcode[pwl] = [ 0 $quiet_code 1 $quiet_code ]
   let quiet_event = 1e-6
+end
 end
 let quiet_start = quiet_event + 50e-6
 let quiet_stop = quiet_event + 61e-6
@@ -53,3 +61,4 @@ end
 destroy $quiet_plot
 delete all
 unset quiet_from
+unset quiet_dip

@@ -408,6 +408,46 @@ def test_quiet_without_a_2mhz_code_prints_no_worst(tmp_path):
             spice.parse_values(result.log, [name])
 
 
+# SUPPLY DIP
+# The dip deck runs outside CI. Its cases run at the 1 MHz code and read the swing from 50 us
+# after the dip ends at 25.2 us, so a swing that starts only at 70 us is read and one that ends
+# there is not.
+
+DIP_CASES = ["pp_dip_c0_ua", "pp_dip_cmax_ua"]
+
+
+def windowed(start=None, stop=None, amplitude=1e-6):
+    """The swinging stand-in with its sine only after start or only before stop (s)."""
+    gate = f"u(time-{start!r})" if start is not None else f"u({stop!r}-time)"
+    text = standin().replace("Blp vss lp I = V(gm,vss)*V(z1,vss)",
+                             f"Blp vss lp I = V(gm,vss)*V(z1,vss) + {amplitude!r}*V(code,vss)/31*sin(6.283185307e6*time)*{gate}")
+    assert "sin(" in text
+    return text
+
+
+def test_dip_reads_each_case_at_the_1mhz_code(tmp_path, ideal):
+    lay_out(tmp_path, windowed(start=70e-6))
+    figures = spice.run(deck("quiet_dip"), tmp_path, name="quiet_dip", values=DIP_CASES + ["code_1mhz", "dip_pp_ua"]).values
+    code = nearest_code(ideal, defaults())
+    assert figures["code_1mhz"] == code
+    for case in DIP_CASES:
+        assert figures[case] == pytest.approx(2 * code / 31, rel=0.01), case
+    assert figures["dip_pp_ua"] == max(figures[case] for case in DIP_CASES)
+
+
+def test_dip_reads_no_swing_that_ends_before_its_window(tmp_path):
+    lay_out(tmp_path, windowed(stop=70e-6))
+    figures = spice.run(deck("quiet_dip"), tmp_path, name="quiet_dip", values=DIP_CASES + ["dip_pp_ua"]).values
+    assert all(abs(figures[case]) < 1e-6 for case in DIP_CASES)
+
+
+def test_dip_without_the_dut_include_fails(tmp_path):
+    lay_out(tmp_path, standin())
+    text = deck("quiet_dip").replace(".include benches/biquad_pex_dut.spice\n", "")
+    with pytest.raises(spice.SpiceError):
+        spice.run(text, tmp_path, name="quiet_dip", values=["dip_pp_ua"])
+
+
 # FIGURES OF THE LIMITS
 
 @pytest.mark.parametrize("bench", ["tune", "ac", "supply"])

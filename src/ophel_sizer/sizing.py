@@ -89,8 +89,10 @@ FIXED = {
         "units_per_tail_row": 16,
     },
     # Resistor under the MIM plates, in circuit at the codes of the top bit, and the switch that
-    # shorts it below them (about 50 ohm).
-    "lead": {"switch": {"model": "nfet_01v8", "w": 10.0, "l": 0.15}, "bit": 4},
+    # shorts it below them (88 ohm at tt, against 1.47 kohm). At L 0.15 um the kit's ff model gave
+    # this switch, at vds = 0 and -40 C, a channel noise of nan in the noise bench; at L 0.18 um it
+    # is finite at tt, ss and ff and at the crossings.
+    "lead": {"switch": {"model": "nfet_01v8", "w": 10.0, "l": 0.18}, "bit": 4},
     "logic": {"n": {"model": "nfet_01v8", "w": 0.84, "l": 0.15}, "p": {"model": "pfet_01v8_lvt", "w": 1.68, "l": 0.35},
               "park_n": {"model": "nfet_01v8", "w": 2.0, "l": 0.15},
               "park_p": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35}},
