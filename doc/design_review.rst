@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions, rows 25 to 33 come from the biquad block, whose bias and references change the plan's ``vref`` and ``vcm``, and rows 34 to 41 come from its THD, noise, dynamic-range and Monte Carlo benches.
+A design review of the plan came before any design work, and a second reading of the plan and the specification added four cases. Each row gives the failing case, its severity, the fix (or the reason for none) and the test, run or step of the plan that covers it. Rows 1 to 8 are the first review, rows 9 to 12 the second. Rows 13 and 14 are places where the device tables disagreed with the plan, row 15 is a weakness of the first look-up, rows 16 to 20 come from the first review of the CFTA cells, rows 21 to 24 are places where the simulations of the sizing tool's work disagreed with the plan or with the tool's first predictions, rows 25 to 33 come from the biquad block, whose bias and references change the plan's ``vref`` and ``vcm``, rows 34 to 41 come from its THD, noise, dynamic-range and Monte Carlo benches, and row 42 from its ``quiet`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +175,8 @@ A design review of the plan came before any design work, and a second reading of
    * - 33
      - The followers are class A with a fixed IB of 3.5 uA, while the x outputs that feed the f nodes reach the side current of the code (7 uA at code 8, 27 uA at code 31). The loop then has a second DC state with a starved follower: at ss and code 21 an operating point found z2 at 0 V, f2 at 0.14 V, z1 at 1.57 V and 638 uA of supply.
      - serious
-     - None in the cells yet. The benches that measure the normal state give the operating point the block's own ``vcm`` and ``vref`` levels as starting guesses, and the ``startup`` bench, which starts from no supply and steps the code, looks for the other state. The candidates are an IB that scales with the code, a class-AB follower, or a detector that parks z when a follower starves. Runs of the code step outside CI with a larger IB in both cells: 6 units (5.25 uA) still ended starved at ff and at ss, -40 C. 8 units (7 uA, the plan's range) settled in 5.3 periods at ff and 2.8 at ss, -40 C, at 35 uA more supply at code 8 by the supply prediction, and the low-pass output then ended at 2.3 uA for the 5 uA input at ff, so the offset of row 31 grows with IB.
-     - Rows ``startup_levels`` and ``code_step`` at tt, ss and ff on the biquad schematic (the record's code and the step from 15 to 16 only). In the sign-off run of this change the step ends in the starved state at ff (the low-pass output at 9.0 uA for a 5 uA input after 40 periods), and a run of the bench at ss, -40 C does the same (11.3 uA), so ``code_step`` stays open with that figure. No row holds the other codes.
+     - The error amplifier of each follower takes one more tail unit for every two code units, a clamp from ``vcm`` sources what the x outputs pull out of f beyond IB while its NMOS copies take the same out of z and every zc, and a floor keeps g near the gate voltage of a quarter bias unit (ZC-CFTA cells note, Block diagram). The benches still give the operating point the block's own ``vcm`` and ``vref`` levels as starting guesses.
+     - Rows ``startup_levels`` and ``code_step`` at tt, ss and ff on the biquad schematic, and row ``quiet`` on the extracted cells (row 42). In the sign-off run of the biquad note's Results the step from 15 to 16 settles within 2.3 periods at every corner and ``quiet`` reads at most 0.005 uA; the runs at two crossings and after a supply dip are listed there.
    * - 34
      - ngspice integrates the input-referred noise with the gain of each interval's upper end. Where the low-pass rolls off, its total at 50 points a decade reads 3 % above the exact integral.
      - minor
@@ -217,3 +217,8 @@ A design review of the plan came before any design work, and a second reading of
      - minor
      - The short form records two periods at T/128 and steps the amplitude by 3 dB. The long form records eight periods at T/256 and steps by 1.5 dB. At tt the two agree within 0.2 dB (Distortion, noise and dynamic range in the biquad note).
      - The runs of both forms named in the biquad note.
+   * - 42
+     - Codes reaching 2 MHz powered up, or stepped from the 1 MHz code, into a limit cycle near 1 MHz that AC cannot see.
+     - serious
+     - Row 33's fix, and lead resistors under C1 and C2 from code 16.
+     - Row ``quiet``.

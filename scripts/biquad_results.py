@@ -26,6 +26,7 @@ ROWS = {  # name: number format
     "startup_ib": ".4f",
     "startup_levels": ".5f",
     "code_step": ".2f",
+    "quiet": ".4f",
     "lp_thd": ".1f",
     "dynamic_range": ".1f",
     "ap_ripple": ".3f",

@@ -129,7 +129,7 @@ def test_a_missing_values_file_fails(tmp_path):
         biquad_results.read_values(tmp_path / "none.csv")
 
 
-@pytest.mark.parametrize("row", ["tuning_low", "supply_current_2mhz", "lp_thd", "dynamic_range", "lp_thd_low"])
+@pytest.mark.parametrize("row", ["tuning_low", "supply_current_2mhz", "lp_thd", "dynamic_range", "lp_thd_low", "quiet"])
 def test_a_missing_row_fails_and_names_it(tmp_path, row):
     with pytest.raises(SystemExit, match=f"holds no row {row}$"):
         biquad_results.read_values(values_with(tmp_path, drop=(row,)))

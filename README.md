@@ -13,7 +13,7 @@ make test   # pytest, then signoff run signoff/biquad.toml
 
 `ophel-sizer size --f0 1e6 --q 1 --range 0.5e6 2e6 --idd 200e-6 --input-peak 5e-6` sizes the biquad and writes the record (`--out` for another file than `specs/biquad.json`, `--k` for the low-pass scale), and prints each step. `make record` copies the sizing of the Makefile's targets over the committed record. `ophel-sizer predict specs/biquad.json` (`make predict`) prints the predictions at tt, ss and ff, and `ophel-sizer check-predictions specs/biquad.json` (`make check-predictions`) sets them beside ngspice on the schematic netlists at tt and fails when one lies outside its bound. `make sizing-doc` rewrites the sizing note from a committed tree.
 
-The block is described in `doc/biquad.md`. `python -m ophel_sizer.biquad specs/biquad.json OUT.json` writes its netlist from the record, and `python -m ophel_sizer.blockschem` types it out as a hierarchical xschem schematic over generated symbols of the cells and netlists it for LVS (`make cells` does both into `build/`). Its testbenches (`benches/tune.sp`, `ac.sp`, `supply.sp`, `startup.sp`, `thd_short.sp`, `noise.sp`, `dr_short.sp`, `mc.sp` and `quiet.sp`) find the 1 MHz setting by a search over the IS code at each corner and run under `signoff`. The `quiet` bench runs the block over the extracted cells: `python -m ophel_sizer.pexblock` writes that netlist for plain runs, and `python -m ophel_sizer.signoffbench` runs the bench as a sign-off command on the cells that sign-off extracts. The THD and dynamic-range benches have a long form for the datasheet (`signoff run signoff/biquad.toml -D form=long`), and `python -m ophel_sizer.spectrum` is the post script that takes their FFT and integrates the noise. `scripts/biquad_results.py` writes the note's results table from a sign-off report, and `scripts/noise_shares.py` its table of noise by device group from the noise bench's logs.
+The block is described in `doc/biquad.md`. `python -m ophel_sizer.biquad specs/biquad.json OUT.json` writes its netlist from the record, and `python -m ophel_sizer.blockschem` types it out as a hierarchical xschem schematic over generated symbols of the cells and netlists it for LVS (`make cells` does both into `build/`). Its testbenches (`benches/tune.sp`, `ac.sp`, `supply.sp`, `startup.sp`, `thd_short.sp`, `noise.sp`, `dr_short.sp`, `mc.sp` and `quiet.sp`) find the 1 MHz setting by a search over the IS code at each corner and run under `signoff`. The `quiet` bench runs the block over the extracted cells: `python -m ophel_sizer.pexblock` writes that netlist for plain runs, and `python -m ophel_sizer.signoffbench` runs the bench as a sign-off command on the cells that sign-off extracts. `benches/quiet_dip.sp` reads the same swing after a dip of the supply, in runs outside CI (`doc/biquad.md`, Benches). The THD and dynamic-range benches have a long form for the datasheet (`signoff run signoff/biquad.toml -D form=long`), and `python -m ophel_sizer.spectrum` is the post script that takes their FFT and integrates the noise. `scripts/biquad_results.py` writes the note's results table from a sign-off report, and `scripts/noise_shares.py` its table of noise by device group from the noise bench's logs.
 
 `make tables` builds only the device tables into `build/tables/`, for each corner of the locked limits and the ss-cold crossing, all corners at once. `make tables-doc` and `make tables-slice` rewrite the committed tables note and the unit-test slice from them. `ophel-sizer look-up nfet_01v8 tt id_w --gm-id 10 --l 1 --vds 0.5 --vsb 0.2` reads one value.
 

@@ -21,7 +21,9 @@ The five responses are copies of the cells' outputs, and BR and AP are summed by
 
 An output suffix that names no biquad port is refused when the block is built, and so is a port that no cell drives.
 
-C1 and C2 are arrays of square cap_mim_m3_1 plates in parallel (`C1_*` and `C2_*`), with the count and side of each array taken from the record (`capacitors.c1_plates`, `capacitors.c2_plates`). The top plate of every plate is on the z node and the bottom plate on `vss`, so the bottom plate's larger parasitic does not load z.
+C1 and C2 are arrays of square cap_mim_m3_1 plates in parallel (`C1_*` and `C2_*`), with the count and side of each array taken from the record (`capacitors.c1_plates`, `capacitors.c2_plates`). The top plate of every plate is on the z node, so the bottom plate's larger parasitic does not load z.
+
+The bottom plates of each array reach `vss` through a lead resistor (`RC1`, `RC2`, res_high_po_0p35 of `capacitors.lead.resistor`), which `MLS1` and `MLS2` short unless `is_code[4]` is set. The resistor puts a zero in each integrator, which offsets the followers' lag at codes 16 to 31, the upper half of the tuning range, where the lag with the largest source capacitance at `in` would otherwise help drive the loop into a limit cycle. Below code 16 the switch keeps the zero out, because it would bend the output shapes at the 1 MHz setting. The sizing step asks for 10 degrees of lead at 2.2 MHz on the mean of C1 and C2 (9.43 pF), 1.35 kohm, and the least drawn length gives 1.47 kohm at tt, a zero at 11.5 MHz and 10.9 degrees (sizing note, Lead resistor).
 
 ## Ports
 
@@ -85,9 +87,11 @@ Every bench includes `benches/biquad_dut.spice`, which places the block from its
 
 The `startup` bench reads the bias through replicas. A unit tail and a follower IB unit of each cell take their gates from the cells' own lines and sit at the tail drain and f-node levels. The supply events are a slow ramp followed by a short dip to 0 V, and then a fast ramp from 0 V. `benches/startup_read.spice` reads the replicas and the z and f levels where the supply has been flat for a while, and keeps the worst. The code step goes from 15 to 16 with a DC input of the input peak, and `code_step_periods` counts the periods of f0 at code 16 until the low-pass output stays within 1 % of its final value.
 
-The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 20 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps. The `tune` bench runs the power-up at code 31 with `cin_max` through the same include, and prints `f0_high_mhz` only when that case stays within the bound of the `quiet` row, so that a tuning range is never claimed at a code that oscillates.
+The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input and every output held at the block's own `vcm`, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 20 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps. The `tune` bench runs the power-up at code 31 with `cin_max` through the same include, and prints `f0_high_mhz` only when that case stays within the bound of the `quiet` row, so that a tuning range is never claimed at a code that oscillates.
 
 The bench is meant to run on the extracted cells. For plain ngspice runs, `make` extracts each cell with `signoff extract` into `build/extracted/`, and `python -m ophel_sizer.pexblock` writes `build/spice/biquad_pex.spice`, the block netlist renamed `biquad_pex` over the extracted cells renamed `cfta1_pex` and `cfta2_pex`, which `benches/biquad_pex_dut.spice` places on the same rig. Sign-off refuses such a deck, because it only counts a bench whose deck places one of its own cells by name. The sign-off bench is therefore a command, `python -m ophel_sizer.signoffbench benches/quiet.sp`, which replaces the deck's DUT include by sign-off's corner header and netlist and the schematic DUT without its kit and cell includes. A command bench that names `cfta1`, `cfta2` and `biquad` is given the two cells as extracted, ahead of the schematic copies that come with the block, and ngspice keeps the first definition of a subcircuit. The block's own devices stay schematic until it has a layout.
+
+`benches/quiet_dip.sp` runs outside CI. At the 1 MHz setting it powers the block up and drops the supply to 0.9 V at 20 us for 5 us, with edges of 100 ns, and reads the same swing from 50 us to 61 us after the dip ends (`quiet_dip` in `benches/biquad_quiet.spice`), with 1 aF and with `cin_max` at `in`. It runs through `python -m ophel_sizer.signoffbench` with `SIGNOFF_DIR` set to an empty folder that holds the run folder's `.spiceinit`, and `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to the `header.spice` and `cells.spice` of a `quiet` run's folder, whose corner it then takes.
 
 Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` and `lp_pp_ua` when no code reaches 2 MHz, `f0_high_mhz` when code 31 does not power up quiet), and the row that needs it is then reported as not measured.
 
@@ -116,20 +120,20 @@ The table gives the input noise and each group's share of the output noise power
     build/venv/bin/python scripts/noise_shares.py --note "RUN" --write doc/biquad.md tt=build/signoff/biquad/spec/noise/tt/post.log ss=... ff=...
 
 <!-- noise shares begin -->
-<!-- Generated by scripts/noise_shares.py from the noise bench's post logs of signoff run signoff/biquad.toml at commit 3cbc6fb. Do not edit. -->
+<!-- Generated by scripts/noise_shares.py from the noise bench's post logs of signoff run signoff/biquad.toml at commit a824680. Do not edit. -->
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| input noise, 0.1 f0 to 2 f0 | 21.16 | 22.24 | 19.45 | nA rms |
-| ngspice's own total | 21.32 | 22.41 | 19.59 | nA rms |
-| pair | 3.6 | 4.1 | 2.8 | % |
+| input noise, 0.1 f0 to 2 f0 | 21.18 | 22.26 | 19.46 | nA rms |
+| ngspice's own total | 21.34 | 22.44 | 19.61 | nA rms |
+| pair | 3.5 | 4.1 | 2.8 | % |
 | degeneration | 1.1 | 1.2 | 1.0 | % |
-| tail | 1.7 | 1.8 | 1.5 | % |
-| load | 11.4 | 12.2 | 10.2 | % |
-| mirror | 44.1 | 46.8 | 40.1 | % |
-| follower | 24.2 | 21.0 | 29.6 | % |
-| cell bias | 12.8 | 11.7 | 13.7 | % |
+| tail | 1.7 | 1.7 | 1.5 | % |
+| load | 11.3 | 12.1 | 10.2 | % |
+| mirror | 44.3 | 47.0 | 40.1 | % |
+| follower | 24.3 | 21.0 | 29.7 | % |
+| cell bias | 12.7 | 11.7 | 13.7 | % |
 | switch | 0.0 | 0.0 | 0.0 | % |
-| bias core | 0.2 | 0.1 | 0.2 | % |
+| bias core | 0.2 | 0.1 | 0.3 | % |
 | references | 0.9 | 1.1 | 0.7 | % |
 | sum of the groups | 100.0 | 100.0 | 100.0 | % |
 <!-- noise shares end -->
@@ -143,42 +147,43 @@ The table below is written by `scripts/biquad_results.py` from the spec values a
 The limit and the status of each row are those that the run judged. A row whose figures come from the schematic is held by its `/schematic` item, and a stretch row gates nothing. The corners are those of the locked limits. The second table holds the Monte Carlo rows, which are judged at tt alone.
 
 <!-- biquad results begin -->
-<!-- Generated by scripts/biquad_results.py from signoff run signoff/biquad.toml at commit 3cbc6fb. Do not edit. -->
+<!-- Generated by scripts/biquad_results.py from signoff run signoff/biquad.toml at commit a824680. Do not edit. -->
 | Row | tt | ss | ff | Unit | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | `tuning_low` | 0.122 | 0.091 | 0.170 | MHz | at most 0.5 | schematic | met |
-| `tuning_high` | 3.694 | 2.660 | 5.377 | MHz | at least 2 | schematic | met |
-| `q_1mhz` | 1.023 | 1.029 | 1.019 | | at least 0.8, at most 1.2 | schematic | met |
-| `supply_current` | 182.1 | 207.6 | 154.4 | uA | at most 200 | schematic | missed, pending |
-| `startup_tail` | 1.0000 | 1.0000 | 0.9995 | | at least 0.95, at most 1.05 | schematic | met |
-| `startup_ib` | 1.0000 | 1.0000 | 1.0002 | | at least 0.95, at most 1.05 | schematic | met |
-| `startup_levels` | 0.00025 | 0.00005 | 0.00009 | V | at most 0.05 | schematic | met |
-| `code_step` | 4.90 | 2.72 | 39.99 | | at most 10 | schematic | missed, pending |
-| `lp_thd` | -53.3 | -56.0 | -47.8 | dB | at most -40 | schematic | met |
+| `tuning_high` | 3.458 | 2.487 | 5.055 | MHz | at least 2 | schematic | met |
+| `q_1mhz` | 1.017 | 1.017 | 1.017 | | at least 0.8, at most 1.2 | schematic | met |
+| `supply_current` | 190.8 | 217.8 | 161.5 | uA | at most 200 | schematic | missed, pending |
+| `startup_tail` | 0.9999 | 1.0000 | 0.9999 | | at least 0.95, at most 1.05 | schematic | met |
+| `startup_ib` | 0.9999 | 1.0000 | 1.0000 | | at least 0.95, at most 1.05 | schematic | met |
+| `startup_levels` | 0.00080 | 0.00010 | 0.00017 | V | at most 0.05 | schematic | met |
+| `code_step` | 1.43 | 1.35 | 2.25 | | at most 10 | schematic | met |
+| `lp_thd` | -53.4 | -56.0 | -47.9 | dB | at most -40 | schematic | met |
 | `dynamic_range` | 50.2 | 51.6 | 48.2 | dB | at least 55 | schematic | missed, pending |
-| `ap_ripple` | 0.883 | 0.920 | 0.853 | dB | at most 1 | schematic | met (stretch) |
-| `supply_current_2mhz` | 288.3 | 368.9 | 231.9 | uA | at most 200 | schematic | missed (stretch) |
+| `ap_ripple` | 0.623 | 0.524 | 0.699 | dB | at most 1 | schematic | met (stretch) |
+| `supply_current_2mhz` | 334.4 | 434.2 | 242.5 | uA | at most 200 | schematic | missed (stretch) |
 | `lp_thd_low` | -37.5 | -48.2 | -20.2 | dB | at most -40 | schematic | missed (stretch) |
 | `biquad_code_1mhz` | 8 | 10 | 6 | | no limit | schematic | measured (stretch) |
-| `biquad_code_2mhz` | 15 | 21 | 11 | | no limit | schematic | measured (stretch) |
-| `biquad_f0_1mhz` | 1.039 | 0.9694 | 1.089 | MHz | no limit | schematic | measured (stretch) |
-| `biquad_level_1pct` | 9.689 | 11.93 | 7.08 | uA | no limit | schematic | measured (stretch) |
-| `biquad_noise_in` | 21.16 | 22.24 | 19.45 | nA | no limit | schematic | measured (stretch) |
-| `biquad_q_lp` | 1.037 | 1.042 | 1.031 | | no limit | schematic | measured (stretch) |
+| `biquad_code_2mhz` | 17 | 24 | 11 | | no limit | schematic | measured (stretch) |
+| `biquad_f0_1mhz` | 1.031 | 0.9599 | 1.083 | MHz | no limit | schematic | measured (stretch) |
+| `biquad_level_1pct` | 9.705 | 11.94 | 7.09 | uA | no limit | schematic | measured (stretch) |
+| `biquad_noise_in` | 21.18 | 22.26 | 19.46 | nA | no limit | schematic | measured (stretch) |
+| `biquad_q_lp` | 1.025 | 1.024 | 1.024 | | no limit | schematic | measured (stretch) |
 
 | Row | Corner | Samples | Statistic | Figure | Unit | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| `f0_sigma` | tt | 40 | sigma/mean | 0.0648 | | at most 0.05 | schematic | missed (stretch) |
-| `q_mismatch` | tt | 40 | every sample | 0.909 to 1.202 | | at least 0.8, at most 1.2 | schematic | missed (stretch) |
+| `f0_sigma` | tt | 40 | sigma/mean | 0.0664 | | at most 0.05 | schematic | missed (stretch) |
+| `q_mismatch` | tt | 40 | every sample | 0.845 to 1.215 | | at least 0.8, at most 1.2 | schematic | missed (stretch) |
 
-The run ended SIGNOFF OPEN.
+The run ended SIGNOFF FAIL.
 <!-- biquad results end -->
+
+The `quiet` row holds on the extracted cells at tt, ss and ff in that run. Outside CI, the same bench ran at two crossings on the cells of commit a824680: `signoff sim signoff/biquad.toml quiet --corner ss --at temp=-40` (ss, 1.62 V, -40 C) gave `lp_pp_ua` 0.0040 uA at codes 10 and 23, and `signoff sim signoff/biquad.toml quiet --corner ff --at temp=85 --at vdd=1.62` gave 0.00068 uA at codes 6 and 12. `benches/quiet_dip.sp`, run with the header and cells of the first of these, read 0.00032 uA with 1 aF and 0.00033 uA with `cin_max` at `in` after the dip to 0.9 V at code 10.
 
 ## Open points
 
-- The layout of the block is not drawn. Every biquad row is judged on the schematic netlists through its `/schematic` item, while the row itself stays pending, and `core_area` is not measured. No wiring capacitance loads z1, z2 or the taps yet.
-- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet.
-- The code step from 15 to 16 leaves the block in a second DC state at ff (Results), with a follower starved of current, because the followers are class A with a fixed IB while the x outputs reach the side current of the code (Design review, row 33).
+- The layout of the block is not drawn. Every biquad row is judged through its `/schematic` item, on the schematic netlists or, for `quiet`, on the block's schematic over the extracted cells, while the row itself stays pending, and `core_area` is not measured. No wiring capacitance loads z1, z2 or the taps yet.
+- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet. The followers' code tail units and floor, which keep the block out of its limit cycle, add 10.5 uA at ss by the prediction of the sizing note (Supply).
 - The core current moves with temperature. Gm follows 1/R, but the unit current that sets the tails, IB and the supply follows the devices, and the cell margins of the ZC-CFTA cells note were found with an ideal `ibias`. The supply prediction also takes the core at the record's current at every corner. No row holds the core current itself, and the test at tt holds it to the record only there.
 - With no input, the low-pass, band-reject and all-pass outputs carry about -1 uA in an operating-point run at tt (Design review, row 31), because the loop holds the follower copies' offsets with z1 and z2 a few mV away from `vref`. The offset is not yet measured at the other corners, and it takes part of the class-A range of the output copies.
 - The dynamic range misses 55 dB at every corner, and the THD at the lowest code that reaches 0.5 MHz misses 1 % at tt and ff (Design review, rows 36 and 37). Both belong to the allocation and the dynamic-range levers of the sizing.

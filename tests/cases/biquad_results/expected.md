@@ -9,6 +9,7 @@
 | `startup_ib` | 1.0000 | 0.9999 | 1.0001 | | at least 0.95, at most 1.05 | schematic | met |
 | `startup_levels` | 0.00041 | 0.00127 | 0.00033 | V | at most 0.05 | schematic | met |
 | `code_step` | 3.21 | 4.09 | 2.75 | | at most 10 | schematic | met |
+| `quiet` | 0.0031 | 0.0062 | 0.0009 | uA | at most 0.1 | schematic | met |
 | `lp_thd` | -52.4 | -47.8 | -55.0 | dB | at most -40 | schematic | met |
 | `dynamic_range` | 56.8 | 53.5 | 58.1 | dB | at least 55 | schematic | missed, pending |
 | `ap_ripple` | 0.413 | 0.538 | 0.331 | dB | at most 1 | schematic | met (stretch) |
