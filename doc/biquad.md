@@ -179,12 +179,15 @@ The limit and the status of each row are those that the run judged. A row whose 
 The run ended SIGNOFF OPEN.
 <!-- biquad results end -->
 
+The `ap_ripple` status holds for the schematic cells with no source capacitance at `in` only, which is how the `ac` bench drives `in`. With 0.5 pF at `in`, and on the extracted cells even with none, the row is missed: the cfta2 follower's current gain peaks above f0, and every zc copy carries the peak into the all-pass sum.
+
 The `quiet` row holds on the extracted cells at tt, ss and ff in that run. Outside CI, the same bench ran at two crossings on the cells of commit a824680: `signoff sim signoff/biquad.toml quiet --corner ss --at temp=-40` (ss, 1.62 V, -40 C) gave `lp_pp_ua` 0.0040 uA at codes 10 and 23, and `signoff sim signoff/biquad.toml quiet --corner ff --at temp=85 --at vdd=1.62` gave 0.00068 uA at codes 6 and 12. `benches/quiet_dip.sp`, run with the header and cells of the first of these, read 0.00032 uA with 1 aF and 0.00033 uA with `cin_max` at `in` after the dip to 0.9 V at code 10.
 
 ## Open points
 
 - The layout of the block is not drawn. Every biquad row is judged through its `/schematic` item, on the schematic netlists or, for `quiet`, on the block's schematic over the extracted cells, while the row itself stays pending, and `core_area` is not measured. No wiring capacitance loads z1, z2 or the taps yet.
-- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet. The followers' code tail units and floor, which keep the block out of its limit cycle, add 10.5 uA at ss by the prediction of the sizing note (Supply).
+- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet. The followers' code tail units and floor, which keep the block out of its limit cycle, add 10.5 uA at ss by the prediction of the sizing note (Supply). At the 1 MHz setting with no signal the row is also missed at ff, 85 C, at 1.98 V and at 1.62 V, and at ss with low R and C, crossings that no sign-off run covers.
+- The biquad's HP, BR and AP outputs already miss the channel's select rows (within 0.2 of the expected peak from 0.1 f0 to 5 f0, with f0 and Q from the band-pass) at tt, ss and ff with 0.5 pF at `in`, and the AP output also with none, before the mux is added. The cause is the peaking of the cfta2 follower's current gain above f0, which every zc copy carries.
 - The core current moves with temperature. Gm follows 1/R, but the unit current that sets the tails, IB and the supply follows the devices, and the cell margins of the ZC-CFTA cells note were found with an ideal `ibias`. The supply prediction also takes the core at the record's current at every corner. No row holds the core current itself, and the test at tt holds it to the record only there.
 - With no input, the low-pass, band-reject and all-pass outputs carry about -1 uA in an operating-point run at tt (Design review, row 31), because the loop holds the follower copies' offsets with z1 and z2 a few mV away from `vref`. The offset is not yet measured at the other corners, and it takes part of the class-A range of the output copies.
 - The dynamic range misses 55 dB at every corner, and the THD at the lowest code that reaches 0.5 MHz misses 1 % at tt and ff (Design review, rows 36 and 37). Both belong to the allocation and the dynamic-range levers of the sizing.
