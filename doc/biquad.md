@@ -179,7 +179,7 @@ The limit and the status of each row are those that the run judged. A row whose 
 The run ended SIGNOFF OPEN.
 <!-- biquad results end -->
 
-The `ap_ripple` status holds for the schematic cells with no source capacitance at `in` only, which is how the `ac` bench drives `in`. With 0.5 pF at `in`, and on the extracted cells even with none, the row is missed: the cfta2 follower's current gain peaks above f0, and every zc copy carries the peak into the all-pass sum.
+The `ap_ripple` status holds for the schematic cells with no source capacitance at `in` only, which is how the `ac` bench drives `in`. With 0.5 pF at `in`, and on the extracted cells even with none, the row is missed: the cfta2 follower's current gain peaks above f0, and every zc copy carries the peak into the all-pass sum. Plain ngspice runs of the `ac` deck at tt on the tree of commit e1103aa, with sign-off's tt header and `alter cin` at the start of the control block, read 1.18 dB with 0.5 pF at `in` on the schematic cells and 1.72 dB with none on the extracted cells (`benches/biquad_pex_dut.spice`), against 0.62 dB with none on the schematic cells.
 
 The `quiet` row holds on the extracted cells at tt, ss and ff in that run. Outside CI, the same bench ran at two crossings on the cells of commit a824680: `signoff sim signoff/biquad.toml quiet --corner ss --at temp=-40` (ss, 1.62 V, -40 C) gave `lp_pp_ua` 0.0040 uA at codes 10 and 23, and `signoff sim signoff/biquad.toml quiet --corner ff --at temp=85 --at vdd=1.62` gave 0.00068 uA at codes 6 and 12. `benches/quiet_dip.sp`, run with the header and cells of the first of these, read 0.00032 uA with 1 aF and 0.00033 uA with `cin_max` at `in` after the dip to 0.9 V at code 10.
 
