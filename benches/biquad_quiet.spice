@@ -31,13 +31,12 @@ foreach output vlp vbp vhp vbr vap
 end
 
 * Trapezoidal integration rings on the source currents where the time step changes, which would
-* read as a swing. The time step is at most 50 ns, 20 points in a period of 1 MHz, which reads
-* the swing of a 1 MHz sine up to 1.2 % low, and a cycle sets a shorter step where it runs. Only i(vlp) is saved, because an oscillating run takes many
-* steps, and noinit keeps the initial solution of every node out of the log.
+* read as a swing. Only i(vlp) is saved, because an oscillating run takes many steps, and noinit
+* keeps the initial solution of every node out of the log.
 option method=gear
 option noinit
 save i(vlp)
-tran 50n $&quiet_stop 0 50n
+tran 20n $&quiet_stop 0 20n
 set quiet_plot = $curplot
 meas tran quiet_max max i(vlp) from=$&quiet_start to=$&quiet_stop
 meas tran quiet_min min i(vlp) from=$&quiet_start to=$&quiet_stop

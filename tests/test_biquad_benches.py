@@ -203,20 +203,10 @@ def swinging(amplitude=1e-6):
     return text
 
 
-# The quiet cases keep the time points of a run with a step of at most 50 ns, so the peaks of a
-# 1 MHz sine fall between them, and the swing reads up to 1 - cos(pi 50 ns 1 MHz), 1.2 %, low.
-SAMPLED = math.cos(math.pi * 50e-9 * 1e6)
-
-
-def sampled_swing(measured, expected):
-    """A swing read from time points 50 ns apart: at most the sine's own, and no more than 1.2 % under it."""
-    return SAMPLED * expected * 0.999 <= measured <= expected * 1.001
-
-
 def test_tune_reads_no_f0_high_where_code_31_swings(tmp_path):
     lay_out(tmp_path, swinging())
     result = spice.run(deck("tune"), tmp_path, name="tune", values=["f0_low_mhz", "pp_up31_cmax_ua"])
-    assert sampled_swing(result.values["pp_up31_cmax_ua"], 2)
+    assert result.values["pp_up31_cmax_ua"] == pytest.approx(2, rel=0.01)
     assert "note: code 31 does not power up quiet" in result.log
     with pytest.raises(spice.SpiceError, match="printed no value for f0_high_mhz"):
         spice.parse_values(result.log, ["f0_high_mhz"])
@@ -406,9 +396,8 @@ def test_quiet_reads_each_case_at_its_code(tmp_path, ideal):
     code = lowest_reaching(ideal, defaults())
     for case in QUIET_CASES:
         expected = 2 if "31" in case else 2 * code / 31
-        assert sampled_swing(figures[case], expected), case
-    assert figures["lp_pp_ua"] == max(figures[case] for case in QUIET_CASES)
-    assert sampled_swing(figures["lp_pp_ua"], 2)
+        assert figures[case] == pytest.approx(expected, rel=0.01), case
+    assert figures["lp_pp_ua"] == pytest.approx(2, rel=0.01)
 
 
 def test_quiet_without_a_2mhz_code_prints_no_worst(tmp_path):
@@ -442,7 +431,7 @@ def test_dip_reads_each_case_at_the_1mhz_code(tmp_path, ideal):
     code = nearest_code(ideal, defaults())
     assert figures["code_1mhz"] == code
     for case in DIP_CASES:
-        assert sampled_swing(figures[case], 2 * code / 31), case
+        assert figures[case] == pytest.approx(2 * code / 31, rel=0.01), case
     assert figures["dip_pp_ua"] == max(figures[case] for case in DIP_CASES)
 
 

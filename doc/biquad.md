@@ -87,7 +87,7 @@ Every bench includes `benches/biquad_dut.spice`, which places the block from its
 
 The `startup` bench reads the bias through replicas. A unit tail and a follower IB unit of each cell take their gates from the cells' own lines and sit at the tail drain and f-node levels. The supply events are a slow ramp followed by a short dip to 0 V, and then a fast ramp from 0 V. `benches/startup_read.spice` reads the replicas and the z and f levels where the supply has been flat for a while, and keeps the worst. The code step goes from 15 to 16 with a DC input of the input peak, and `code_step_periods` counts the periods of f0 at code 16 until the low-pass output stays within 1 % of its final value.
 
-The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input and every output held at the block's own `vcm`, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 50 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps. The `tune` bench runs the power-up at code 31 with `cin_max` through the same include, and prints `f0_high_mhz` only when that case stays within the bound of the `quiet` row, so that a tuning range is never claimed at a code that oscillates.
+The `quiet` bench looks for a limit cycle, which an AC analysis cannot show. With no input and every output held at the block's own `vcm`, it powers the block up from a supply ramp of 1 us with the code static from the start, at code 31 and at the lowest code that reaches 2 MHz. It also steps the code from the 1 MHz setting to each of these at 2 us with the supply flat. Each of the four cases runs with 1 aF at `in` and with the record's maximum source capacitance (`cin_max`). `benches/biquad_quiet.spice` runs one case with gear integration and a time step of at most 20 ns, and reads the peak-to-peak low-pass current from 50 us to 61 us after the ramp ends or the code steps. The `tune` bench runs the power-up at code 31 with `cin_max` through the same include, and prints `f0_high_mhz` only when that case stays within the bound of the `quiet` row, so that a tuning range is never claimed at a code that oscillates.
 
 The bench is meant to run on the extracted cells. For plain ngspice runs, `make` extracts each cell with `signoff extract` into `build/extracted/`, and `python -m ophel_sizer.pexblock` writes `build/spice/biquad_pex.spice`, the block netlist renamed `biquad_pex` over the extracted cells renamed `cfta1_pex` and `cfta2_pex`, which `benches/biquad_pex_dut.spice` places on the same rig. Sign-off refuses such a deck, because it only counts a bench whose deck places one of its own cells by name. The sign-off bench is therefore a command, `python -m ophel_sizer.signoffbench benches/quiet.sp`, which replaces the deck's DUT include by sign-off's corner header and netlist and the schematic DUT without its kit and cell includes. A command bench that names `cfta1`, `cfta2` and `biquad` is given the two cells as extracted, ahead of the schematic copies that come with the block, and ngspice keeps the first definition of a subcircuit. The block's own devices stay schematic until it has a layout.
 
