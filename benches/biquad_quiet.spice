@@ -38,6 +38,7 @@ option noinit
 save i(vlp)
 tran 20n $&quiet_stop 0 20n
 set quiet_plot = $curplot
+let quiet_end = time[length(time) - 1]
 meas tran quiet_max max i(vlp) from=$&quiet_start to=$&quiet_stop
 meas tran quiet_min min i(vlp) from=$&quiet_start to=$&quiet_stop
 let quiet_swing = (quiet_max - quiet_min) * 1e6
@@ -52,11 +53,19 @@ if $?quiet_worst_made = 0
   let quiet_worst_ua = 0
   set quiet_worst_made
 end
-let quiet_pp_ua = {$quiet_plot}.quiet_swing
-let pp_{$quiet_name}_ua = quiet_pp_ua
-print pp_{$quiet_name}_ua
-if quiet_pp_ua gt quiet_worst_ua
-  let quiet_worst_ua = quiet_pp_ua
+* A transient that ngspice aborted ends before the window, and its swing is no figure: the case
+* prints none, and quiet_broken keeps the benches from printing a worst or a figure that needs it.
+let quiet_short = {$quiet_plot}.quiet_end lt quiet_stop - 1e-9
+if quiet_short
+  echo note: case $quiet_name ended before its window and pp_{$quiet_name}_ua is not printed
+  set quiet_broken
+else
+  let quiet_pp_ua = {$quiet_plot}.quiet_swing
+  let pp_{$quiet_name}_ua = quiet_pp_ua
+  print pp_{$quiet_name}_ua
+  if quiet_pp_ua gt quiet_worst_ua
+    let quiet_worst_ua = quiet_pp_ua
+  end
 end
 destroy $quiet_plot
 delete all

@@ -52,9 +52,13 @@ foreach cin_index 0 1
   end
 end
 
+if $?quiet_broken
+  echo note: a case ended before its window and lp_pp_ua is not printed
+else
 if $reach_code gt 0
   let lp_pp_ua = quiet_worst_ua
   print lp_pp_ua
+end
 end
 
 echo ophel-sizer: deck done

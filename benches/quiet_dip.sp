@@ -30,8 +30,12 @@ foreach cin_index 0 1
   .include benches/biquad_quiet.spice
 end
 
-let dip_pp_ua = quiet_worst_ua
-print dip_pp_ua
+if $?quiet_broken
+  echo note: a case ended before its window and dip_pp_ua is not printed
+else
+  let dip_pp_ua = quiet_worst_ua
+  print dip_pp_ua
+end
 
 echo ophel-sizer: deck done
 .endc

@@ -19,6 +19,9 @@ set quiet_code = 31
 set quiet_name = up31_cmax
 .include benches/biquad_quiet.spice
 alter cin = 1e-18
+if $?quiet_broken
+  echo note: the power-up at code 31 ended before its window and f0_high_mhz is not printed
+else
 if quiet_pp_ua le 0.1
   set is_code = 31
   .include benches/biquad_f0.spice
@@ -26,6 +29,7 @@ if quiet_pp_ua le 0.1
   print f0_high_mhz
 else
   echo note: code 31 does not power up quiet (pp_up31_cmax_ua above 0.1 uA) and f0_high_mhz is not printed
+end
 end
 
 echo ophel-sizer: deck done

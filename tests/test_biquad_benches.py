@@ -408,6 +408,30 @@ def test_quiet_without_a_2mhz_code_prints_no_worst(tmp_path):
             spice.parse_values(result.log, [name])
 
 
+def cut_short(bench, before="set quiet_code = 31\n"):
+    """The deck with its first quiet case stopped at 30 us, before the window, as an aborted transient ends."""
+    text = deck(bench)
+    assert before in text, bench
+    return text.replace(before, before + "stop when time > 30e-6\n", 1)
+
+
+def test_quiet_case_that_ends_before_its_window_prints_no_swing(tmp_path):
+    lay_out(tmp_path, standin())
+    result = spice.run(cut_short("quiet"), tmp_path, name="quiet", values=["code_1mhz", "pp_step31_c0_ua"])
+    assert "note: case up31_c0 ended before its window" in result.log
+    for name in ("pp_up31_c0_ua", "lp_pp_ua"):
+        with pytest.raises(spice.SpiceError, match=f"printed no value for {name}"):
+            spice.parse_values(result.log, [name])
+
+
+def test_tune_prints_no_f0_high_where_its_power_up_ends_before_the_window(tmp_path):
+    lay_out(tmp_path, standin())
+    result = spice.run(cut_short("tune"), tmp_path, name="tune", values=["f0_low_mhz"])
+    assert "note: the power-up at code 31 ended before its window" in result.log
+    with pytest.raises(spice.SpiceError, match="printed no value for f0_high_mhz"):
+        spice.parse_values(result.log, ["f0_high_mhz"])
+
+
 # SUPPLY DIP
 # The dip deck runs outside CI. Its cases run at the 1 MHz code and read the swing from 50 us
 # after the dip ends at 25.2 us, so a swing that starts only at 70 us is read and one that ends
@@ -439,6 +463,14 @@ def test_dip_reads_no_swing_that_ends_before_its_window(tmp_path):
     lay_out(tmp_path, windowed(stop=70e-6))
     figures = spice.run(deck("quiet_dip"), tmp_path, name="quiet_dip", values=DIP_CASES + ["dip_pp_ua"]).values
     assert all(abs(figures[case]) < 1e-6 for case in DIP_CASES)
+
+
+def test_dip_that_ends_before_its_window_prints_no_worst(tmp_path):
+    lay_out(tmp_path, standin())
+    result = spice.run(cut_short("quiet_dip", "set quiet_dip = 0.9\n"), tmp_path, name="quiet_dip", values=["code_1mhz"])
+    assert "note: a case ended before its window" in result.log
+    with pytest.raises(spice.SpiceError, match="printed no value for dip_pp_ua"):
+        spice.parse_values(result.log, ["dip_pp_ua"])
 
 
 def test_dip_without_the_dut_include_fails(tmp_path):

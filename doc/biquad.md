@@ -93,7 +93,7 @@ The bench is meant to run on the extracted cells. For plain ngspice runs, `make`
 
 `benches/quiet_dip.sp` runs outside CI. At the 1 MHz setting it powers the block up and drops the supply to 0.9 V at 20 us for 5 us, with edges of 100 ns, and reads the same swing from 50 us to 61 us after the dip ends (`quiet_dip` in `benches/biquad_quiet.spice`), with 1 aF and with `cin_max` at `in`. It runs through `python -m ophel_sizer.signoffbench` with `SIGNOFF_DIR` set to an empty folder that holds the run folder's `.spiceinit`, and `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to the `header.spice` and `cells.spice` of a `quiet` run's folder, whose corner it then takes.
 
-Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` and `lp_pp_ua` when no code reaches 2 MHz, `f0_high_mhz` when code 31 does not power up quiet), and the row that needs it is then reported as not measured.
+Where a bench cannot find its figure it says so instead of printing a number (`q_lp` without low-pass peaking, `idd_2mhz_ua` and `lp_pp_ua` when no code reaches 2 MHz, `f0_high_mhz` when code 31 does not power up quiet, and a quiet case's swing, `lp_pp_ua`, `dip_pp_ua` and `f0_high_mhz` when a transient ends before its window, as an aborted one does), and the row that needs it is then reported as not measured.
 
 `tests/test_biquad_block.py` runs `ac` and `startup` on the schematic netlists at tt. It compares the five responses with the equations at the chosen code, Q with the prediction, and the replica tail current with the record's unit current, and it checks that a biquad built without `MSI` and `MSC` fails the start-up bound.
 
