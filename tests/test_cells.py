@@ -431,11 +431,13 @@ def test_floor_is_a_replica_of_the_input_device_on_g():
     assert len([n for n in devices if n.startswith("MGB")]) == rec["follower"]["floor_units"]
 
 
-def test_floor_without_its_diode_count_is_refused():
+@pytest.mark.parametrize("dropped, named", [("floor_diodes", "follower.floor_diodes: missing"),
+                                             ("floor_units", "follower.floor_units: missing")])
+def test_floor_without_both_of_its_fields_is_refused_by_the_record_check(dropped, named):
     changed = record()
-    del changed["follower"]["floor_diodes"]
-    with pytest.raises(cells.RecordError, match="floor_diodes"):
-        cells.build(changed, "cfta2")
+    del changed["follower"][dropped]
+    with pytest.raises(cells.RecordError, match=named):
+        cells.check_record(changed)
 
 
 def test_record_without_the_follower_additions_builds_the_plain_follower():

@@ -330,6 +330,13 @@ def bias_currents(record, problems):
                         f"bias.unit_n.current_ua ({unit} uA)")
 
 
+def floor_parts(record, problems):
+    follower_ = record["follower"]
+    if ("floor_units" in follower_) != ("floor_diodes" in follower_):
+        given, missing = ("floor_units", "floor_diodes") if "floor_units" in follower_ else ("floor_diodes", "floor_units")
+        problems.append(f"follower.{missing}: missing, while follower.{given} gives the floor of the amplifier output")
+
+
 def divider_taps(record, problems):
     divider = record["bias"].get("divider")
     if divider is None:
@@ -345,6 +352,7 @@ def check_record(record, source="<record>"):
     walk(record, RECORD_FIELDS, "", problems)
     if not problems:
         bias_currents(record, problems)
+        floor_parts(record, problems)
         divider_taps(record, problems)
     if problems:
         raise RecordError("\n".join(f"{source}: {problem}" for problem in problems))

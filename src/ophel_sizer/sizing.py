@@ -470,8 +470,9 @@ def lead_step(record, targets, folder, step):
     ohms = math.tan(math.radians(LEAD_DEG)) / (2 * math.pi * top * c)
     resistor = predict.passives("tt", folder)["res_high_po_0p35"]
     least = cells.cellnet.MODELS[cells.PREFIX + "res_high_po_0p35"][2]
+    # rounded up to the 0.01 um grid, so that the drawn lead is never less than asked
     l = round(max(least, math.ceil(round((ohms - resistor["end_ohm"]) / resistor["ohm_per_um"] / 0.01, 6)) * 0.01), 2)
-    drawn = resistor["ohm_per_um"] * l + resistor["end_ohm"]
+    drawn = predict.resistance({"model": "res_high_po_0p35", "l": l}, "tt", folder)
     lead = math.degrees(math.atan(2 * math.pi * top * drawn * c))
     bit = FIXED["lead"]["bit"]
     step.say(f"lead of {LEAD_DEG:g} deg at {top / 1e6:g} MHz on {c * 1e12:.3f} pF: R = {ohms / 1e3:.2f} kohm, "
