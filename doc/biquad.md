@@ -186,7 +186,7 @@ The `quiet` row holds on the extracted cells at tt, ss and ff in that run. Outsi
 ## Open points
 
 - The layout of the block is not drawn. Every biquad row is judged through its `/schematic` item, on the schematic netlists or, for `quiet`, on the block's schematic over the extracted cells, while the row itself stays pending, and `core_area` is not measured. No wiring capacitance loads z1, z2 or the taps yet.
-- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet. The followers' code tail units and floor, which keep the block out of its limit cycle, add 10.5 uA at ss by the prediction of the sizing note (Supply). At the 1 MHz setting with no signal the row is also missed at ff, 85 C, at 1.98 V and at 1.62 V, and at ss with low R and C, crossings that no sign-off run covers.
+- The supply row misses at ss (Results). Gm is lowest there, so the 1 MHz and 2 MHz settings take their highest codes and the most tails, and the current allocation of the sizing is not built yet. The followers' code tail units and floor, which keep the block out of its limit cycle, add 10.5 uA at ss by the prediction of the sizing note (Supply). At the 1 MHz setting with no signal the row is also missed at ff, 85 C: 230.4 uA at 1.98 V and 218.6 uA at 1.62 V, from `signoff sim signoff/biquad.toml supply --corner ff --at temp=85` and the same with `--at vdd=1.62` at commit f6263a3, crossings that no sign-off run covers. At ss, -40 C the same bench read 156.6 uA. ss with low R and C has no corner in the limits and has not been run.
 - The biquad's HP, BR and AP outputs already miss the channel's select rows (within 0.2 of the expected peak from 0.1 f0 to 5 f0, with f0 and Q from the band-pass) at tt, ss and ff with 0.5 pF at `in`, and the AP output also with none, before the mux is added. The cause is the peaking of the cfta2 follower's current gain above f0, which every zc copy carries.
 - The core current moves with temperature. Gm follows 1/R, but the unit current that sets the tails, IB and the supply follows the devices, and the cell margins of the ZC-CFTA cells note were found with an ideal `ibias`. The supply prediction also takes the core at the record's current at every corner. No row holds the core current itself, and the test at tt holds it to the record only there.
 - With no input, the low-pass, band-reject and all-pass outputs carry about -1 uA in an operating-point run at tt (Design review, row 31), because the loop holds the follower copies' offsets with z1 and z2 a few mV away from `vref`. The offset is not yet measured at the other corners, and it takes part of the class-A range of the output copies.
